@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by readers who saw only the requirements and the plan, and a second review added five cases. Each row gives the failing case, how severe it is, the fix that went into the design (or the reason for none), and the test or run that covers it. A row whose test belongs to a later part names that part and stays open until the part lands. Open rows are also on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A sign-off configuration with another name includes no locked limits and matches none of the locked pending rows, so every open item fails.
+     - high
+     - The configuration is signoff/trpass.toml and includes signoff/trpass.limits.toml.
+     - The lock check of ``signoff run`` in ``.ci/run``. Closed.
+   * - 2
+     - On the ihp-sg13g2 platform ORFS reads only ``LIB_FILES``, so ``ADDITIONAL_LIBS`` is ignored and Yosys stops on a structural adder of our cells.
+     - high
+     - Our Liberty goes in as ``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``.
+     - Block test reading ``make print-LIB_FILES``. Open until Routing.
+   * - 3
+     - Pin swapping can move a carry onto A and leave A_N behind, because the Liberty function of a sum is symmetric in its true inputs.
+     - high
+     - ``SKIP_PIN_SWAP=1``.
+     - Gate-level simulation of every final block netlist with our Verilog models, failing on ``x`` or a wrong sum. Open until Routing.
+   * - 4
+     - The resizer finds xor2_cmos_1 equivalent to sg13g2_xor2_1 and swaps one for the other.
+     - high
+     - ``dont_touch`` on every study and reference instance, our cells in ``DONT_USE_CELLS``, and ``trpass block`` fails when the routed masters differ from its netlist.
+     - Block test comparing masters before and after routing. Open until Routing.
+   * - 5
+     - The platform power grid needs a core of about 58 um, so a dense add8 stops in ``pdngen`` (PDN-0185).
+     - high
+     - Blocks bring their own ``PDN_TCL`` with Metal1 followpins and a narrow Metal4 and Metal5 grid.
+     - The ``all_cells`` ORFS run in CI at 60 % utilisation or more. Open until Routing.
+   * - 6
+     - Characterisation was estimated four to five times too low when each arc runs alone.
+     - high
+     - One ngspice run per rail pair, side state and edge measures every output, with a time step that follows the slew. The first full adder is timed before the others are drawn.
+     - ``.ci/run`` prints the time of each step (in place now). The characterisation time belongs to Characterisation and Central adders. Open.
+   * - 7
+     - CI overran its hour on two cores once eight blocks were routed in it.
+     - high
+     - CI routes only ``all_cells``, the add8 blocks move to ``make report``, and budgets are kept in core-minutes.
+     - The timed CI run. Open until Routing, when the first block is routed.
+   * - 8
+     - A latch-driven output reaches the kit's 2.507 ns slew limit at about 110 fF, far inside the kit's 300 fF load index.
+     - medium
+     - Every output gets a ``max_capacitance`` at the slow-corner slew limit and a load index that ends there.
+     - Characterisation test that no table is read past ``max_capacitance``. Open until Characterisation.
+   * - 9
+     - Energy left out the charge that a pass-fed input draws through its driver, and a Liberty rise energy came out negative.
+     - high
+     - The study counts the supplies of the cell, its complement inverters and its input drivers. Liberty takes off only the load energy that the cell's own supplies delivered, and a negative entry is an error.
+     - Energy against a hand CV2, and a negative entry that must fail. Open until Characterisation.
+   * - 10
+     - Building the BDD of f and of its complement as two graphs gives 20 and 16 devices, not the paper's 12 and 10.
+     - medium
+     - Every output and its complement are roots of one shared graph.
+     - BDD test on the worked example. Open until BDD synthesis.
+   * - 11
+     - The write-margin bench missed the worst corner (mos_sf) and the real driver, so a latch that passes the bench fails in a block.
+     - high
+     - The bench runs at mos_ss and mos_sf, 1.08 V, 125 C and -40 C, with sg13g2_inv_1 drivers and 3 sigma gate offsets on the fighting devices.
+     - The xor2_cpl_1 restorer bench (doc/xor2_cpl_1_sizing.md). The signoff spec row of each ratioed cell is open until Central adders.
+   * - 12
+     - Every placement class lies on one 0.06 um lattice, so a LEF pin moved by a multiple of it keeps its least access count.
+     - medium
+     - ``trpass pinaccess --check`` compares every pin-and-class count with the committed table, and the planted move is in y.
+     - The planted pin-off-track fault. Open until Routing.
+   * - 13
+     - Most of the charge at a pass-source pin is fight current, 14 times the charge at the fastest slew.
+     - medium
+     - Capacitance is taken at the first slew and load, the slew-dependent charge goes to ``internal_power``, and the study flags block paths through such pins.
+     - STA against a transistor-level simulation of an add8 path. Open until Comparison.

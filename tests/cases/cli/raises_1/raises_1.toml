@@ -1,0 +1,7 @@
+name = "raises_1"
+family = "static CMOS"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

@@ -1,0 +1,143 @@
+"""The trpass command line."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import click
+
+from trpass import ROOT, cells
+
+KIT = "ihp-sg13g2"
+CONFIG = "signoff/trpass.toml"
+
+
+class Failure(click.ClickException):
+    pass
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise Failure(f"{name} is not on PATH")
+    return path
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise Failure("PDK_ROOT is not set")
+    if not (Path(root) / KIT).is_dir():
+        raise Failure(f"no {KIT} kit under PDK_ROOT={root}")
+    return Path(root)
+
+
+def load_cell(root, name):
+    try:
+        return cells.load(name, root=root)
+    except cells.CellError as error:
+        raise Failure(str(error)) from None
+
+
+def build_dir(root, kind):
+    folder = Path(root) / "build" / kind
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@click.group()
+@click.option("--root", type=click.Path(file_okay=False, path_type=Path), default=ROOT,
+              show_default=True, help="project folder")
+@click.pass_context
+def main(context, root):
+    """Build, characterise and check the trpass cells."""
+    context.obj = root.resolve()
+
+
+# LAYOUT
+def run_macro(root, cell):
+    klayout = tool("klayout")
+    if not cell.macro.is_file():
+        raise Failure(f"{cell.name}: no layout macro {cell.macro}")
+    gds = build_dir(root, "gds") / f"{cell.name}.gds"
+    partial = gds.with_suffix(".gds.part")
+    partial.unlink(missing_ok=True)
+
+    env = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / KIT / "libs.tech" / "klayout"))
+    command = [klayout, "-zz", "-rd", f"root={root}", "-rd", f"out={partial}", "-r", str(cell.macro)]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    if result.returncode != 0 or not partial.is_file():
+        partial.unlink(missing_ok=True)
+        detail = (result.stderr or result.stdout).strip().splitlines()[-8:]
+        raise Failure(f"{cell.name}: the layout macro failed (klayout exit {result.returncode})\n"
+                      + "\n".join(detail))
+    partial.replace(gds)
+    return gds
+
+
+def write_lef(root, cell, gds):
+    from trpass import lef
+
+    out = build_dir(root, "lef") / f"{cell.name}.lef"
+    try:
+        return lef.write_lef(gds, cell, out, template=Path(root) / "tech" / "template.toml")
+    except lef.LefError as error:
+        raise Failure(f"{cell.name}: {error}") from None
+
+
+@main.command()
+@click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
+@click.pass_obj
+def layout(root, cell_names):
+    """Run each cell's macro and write its GDS and LEF under build/."""
+    for name in cell_names:
+        cell = load_cell(root, name)
+        gds = run_macro(root, cell)
+        out = write_lef(root, cell, gds)
+        click.echo(f"{cell.name}: {gds.relative_to(root)} {out.relative_to(root)}")
+
+
+@main.command()
+@click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
+@click.pass_obj
+def lef(root, cell_names):
+    """Write the LEF of each cell from its GDS under build/gds."""
+    for name in cell_names:
+        cell = load_cell(root, name)
+        gds = root / "build" / "gds" / f"{cell.name}.gds"
+        out = write_lef(root, cell, gds)
+        click.echo(f"{cell.name}: {out.relative_to(root)}")
+
+
+# SIGN-OFF
+def signoff(root, arguments):
+    command = [tool("signoff"), *arguments]
+    result = subprocess.run(command, cwd=root)
+    sys.exit(result.returncode)
+
+
+@main.command()
+@click.argument("name", metavar="CELL")
+@click.option("--drc", is_flag=True, help="the kit's DRC deck")
+@click.option("--lvs", is_flag=True, help="layout against schematic")
+@click.pass_obj
+def check(root, name, drc, lvs):
+    """Run signoff's drc and lvs checks; its output and exit status pass through."""
+    load_cell(root, name)
+    checks = [flag for flag, wanted in (("drc", drc), ("lvs", lvs)) if wanted]
+    if not checks:
+        raise Failure("give --drc, --lvs or both")
+    signoff(root, ["run", CONFIG, "--only", ",".join(checks)])
+
+
+@main.command()
+@click.argument("name", metavar="CELL")
+@click.option("--pex", type=click.Choice(["magic"]), default="magic", show_default=True,
+              help="extractor")
+@click.pass_obj
+def extract(root, name, pex):
+    """Extract a cell with signoff into build/extracted/CELL.spice."""
+    load_cell(root, name)
+    signoff(root, ["extract", CONFIG, name])

@@ -1,0 +1,349 @@
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from trpass import ROOT
+from trpass.cells import SUPPLIES
+
+TEMPLATE = ROOT / "tech" / "template.toml"
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+METAL1 = "Metal1"       # layer name in the kit's technology LEF
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Drawn routing layers above Metal1. The LEF carries Metal1 only, so a cell
+# that draws any of these is refused rather than given a LEF that misses its
+# obstructions and part of its antenna connectivity.
+UPPER_LAYERS = {
+    (19, 0): "Via1", (10, 0): "Metal2", (29, 0): "Via2", (30, 0): "Metal3",
+    (49, 0): "Via3", (50, 0): "Metal4", (66, 0): "Via4", (67, 0): "Metal5",
+    (125, 0): "TopVia1", (126, 0): "TopMetal1", (133, 0): "TopVia2", (134, 0): "TopMetal2",
+}
+
+
+class LefError(Exception):
+    pass
+
+
+def write_lef(gds, cell, out, template=TEMPLATE):
+    gds, out = Path(gds), Path(out)
+    rules = _template(template)
+    layout, top = _read(gds, cell.name)
+    width, height = _size(layout, top, rules, gds)
+    pins, obstructions = _pins(layout, top, rules, gds)
+
+    stray = sorted(set(pins) - set(cell.ports))
+    if stray:
+        raise LefError(f"{gds}: label {', '.join(stray)} is not a pin of {cell.name}")
+    missing = [name for name in cell.ports if name not in pins]
+    if missing:
+        raise LefError(f"{gds}: pin {', '.join(missing)} of {cell.name} has no label on Metal1")
+
+    areas = _antenna(layout, top, rules, pins)
+    text = _format(cell, rules, width, height, pins, obstructions, areas)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def antenna_areas(gds, cell_name, template=TEMPLATE):
+    gds = Path(gds)
+    rules = _template(template)
+    layout, top = _read(gds, cell_name)
+    pins, _ = _pins(layout, top, rules, gds)
+    scale = layout.dbu ** 2
+    return {
+        name: (gate * scale, diff * scale)
+        for name, (gate, diff) in _antenna(layout, top, rules, pins).items()
+    }
+
+
+# TEMPLATE
+def _template(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise LefError(f"{path}: cannot read the row template ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{path}: {error}") from None
+    try:
+        return {
+            "site": str(data["site"]["name"]),
+            "site_width": float(data["site"]["width"]),
+            "height": float(data["site"]["height"]),
+            "boundary": tuple(int(n) for n in data["boundary"]["layer"]),
+            "metal1": tuple(int(n) for n in data["rails"]["layer"]),
+            "cont": tuple(int(n) for n in data["rail_contacts"]["layer"]),
+            "label": tuple(int(n) for n in data["pins"]["label"]),
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise LefError(f"{path}: row template lacks or garbles {error}") from None
+
+
+# GDS
+def _read(gds, cell_name):
+    if not gds.is_file():
+        raise LefError(f"{gds}: no such GDS file")
+    with gds.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise LefError(f"{gds}: not a GDS file (no HEADER record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: unreadable GDS ({error})") from None
+    if round(layout.dbu * 1e6) != 1000:
+        raise LefError(f"{gds}: database unit is {layout.dbu} um, the LEF needs 0.001 um")
+
+    top = layout.cell(cell_name)
+    if top is None:
+        tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
+        raise LefError(f"{gds}: no cell {cell_name} (top cells: {tops})")
+
+    for spec, name in UPPER_LAYERS.items():
+        if not _region(layout, top, spec).is_empty():
+            raise LefError(f"{gds}: {cell_name} draws {name} ({spec[0]}/{spec[1]}), "
+                           "which the LEF writer does not carry")
+    return layout, top
+
+
+def _region(layout, top, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def _texts(layout, top, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return []
+    return list(db.Texts(top.begin_shapes_rec(index)).each())
+
+
+def _dbu(value_um, layout):
+    return round(value_um / layout.dbu)
+
+
+# SIZE
+def _size(layout, top, rules, gds):
+    spec = rules["boundary"]
+    shapes = list(_region(layout, top, spec).each())
+    if len(shapes) != 1:
+        raise LefError(f"{gds}: {top.name} needs one prBoundary box on "
+                       f"{spec[0]}/{spec[1]}, found {len(shapes)}")
+    if not shapes[0].is_box():
+        raise LefError(f"{gds}: the prBoundary of {top.name} is not a rectangle")
+
+    box = shapes[0].bbox()
+    site = _dbu(rules["site_width"], layout)
+    height = _dbu(rules["height"], layout)
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds}: the prBoundary of {top.name} starts at "
+                       f"({_um(box.left)}, {_um(box.bottom)}), not at (0, 0)")
+    if box.height() != height:
+        raise LefError(f"{gds}: {top.name} is {_um(box.height())} um high, "
+                       f"the template height is {_um(height)} um")
+    if box.width() <= 0 or box.width() % site:
+        raise LefError(f"{gds}: {top.name} is {_um(box.width())} um wide, "
+                       f"not a whole number of {_um(site)} um sites")
+    return box.width(), box.height()
+
+
+# PINS
+def _pins(layout, top, rules, gds):
+    islands = sorted(_region(layout, top, rules["metal1"]).merged().each(), key=_order)
+    for island in islands:
+        if not island.is_rectilinear():
+            box = island.bbox()
+            raise LefError(f"{gds}: Metal1 at ({_um(box.left)}, {_um(box.bottom)}) "
+                           "has a slanted edge, which LEF RECTs cannot carry")
+    owner = {}
+    points = {}
+    for text in sorted(_texts(layout, top, rules["label"]), key=lambda t: (t.string, t.x, t.y)):
+        name, point = text.string, db.Point(text.x, text.y)
+        where = f"({_um(point.x)}, {_um(point.y)})"
+        found = [index for index, island in enumerate(islands) if island.inside(point)]
+        if not found:
+            raise LefError(f"{gds}: label {name} at {where} is on no Metal1")
+        index = found[0]
+        if owner.setdefault(index, name) != name:
+            raise LefError(f"{gds}: labels {owner[index]} and {name} are on one Metal1 island at {where}")
+        points.setdefault(name, {})[index] = point
+
+    pins = {}
+    for name, found in points.items():
+        if len(found) > 1:
+            raise LefError(f"{gds}: pin {name} is labelled on {len(found)} separate Metal1 islands")
+        (index, point), = found.items()
+        pins[name] = (islands[index], point)
+    obstructions = [island for index, island in enumerate(islands) if index not in owner]
+    return pins, obstructions
+
+
+def _order(shape):
+    box = shape.bbox()
+    return (box.left, box.bottom, box.right, box.top, shape.num_points())
+
+
+# ANTENNA
+# Gate area is GatPoly AND Activ on the net, diffusion area the Activ NOT
+# GatPoly pieces that the net reaches through Cont. Nets run through Metal1,
+# Cont, GatPoly and those pieces only, which _read guarantees.
+def _antenna(layout, top, rules, pins):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+
+    def layer(spec, name):
+        index = layout.find_layer(*spec)
+        return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+
+    activ = layer(ACTIV, "activ")
+    poly = layer(GATPOLY, "gatpoly")
+    cont = layer(rules["cont"], "cont")
+    metal = layer(rules["metal1"], "metal1")
+    diff = activ - poly
+    l2n.register(diff, "diff")
+
+    for conductor in (poly, diff, cont, metal):
+        l2n.connect(conductor)
+    l2n.connect(poly, cont)
+    l2n.connect(diff, cont)
+    l2n.connect(cont, metal)
+    l2n.extract_netlist()
+
+    flat_activ = _region(layout, top, ACTIV)
+    areas = {}
+    for name in sorted(pins):
+        if name in SUPPLIES:
+            continue
+        _, point = pins[name]
+        net = l2n.probe_net(metal, point)
+        if net is None:
+            raise LefError(f"{top.name}: no net under the label of pin {name}")
+        gate = (l2n.shapes_of_net(net, poly, True) & flat_activ).area()
+        drain = l2n.shapes_of_net(net, diff, True).area()
+        areas[name] = (gate, drain)
+    return areas
+
+
+# RECTANGLES
+# Each merged island is written as the rectangles grown from its horizontal
+# and vertical slabs, so the set overlaps like the kit's own LEF and has no
+# slivers where two drawn shapes meet.
+def _rectangles(polygon):
+    region = db.Region(polygon)
+    xs = sorted({point.x for point in polygon.each_point_hull()})
+    ys = sorted({point.y for point in polygon.each_point_hull()})
+    for hole in range(polygon.holes()):
+        xs = sorted(set(xs) | {point.x for point in polygon.each_point_hole(hole)})
+        ys = sorted(set(ys) | {point.y for point in polygon.each_point_hole(hole)})
+
+    flip = db.Trans.M45
+    boxes = set()
+    for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        boxes.add(_grow(piece.bbox(), region, ys, vertical=True))
+    for piece in polygon.transformed(flip).decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        boxes.add(_grow(piece.bbox().transformed(flip), region, xs, vertical=False))
+
+    kept = [box for box in boxes if not any(other != box and _holds(other, box) for other in boxes)]
+    return sorted(kept, key=lambda b: (b.left, b.bottom, b.right, b.top))
+
+
+def _grow(box, region, coords, vertical):
+    low, high = (box.bottom, box.top) if vertical else (box.left, box.right)
+
+    def inside(a, b):
+        if vertical:
+            trial = db.Box(box.left, a, box.right, b)
+        else:
+            trial = db.Box(a, box.bottom, b, box.top)
+        return (db.Region(trial) - region).is_empty()
+
+    for value in reversed([c for c in coords if c < low]):
+        if not inside(value, high):
+            break
+        low = value
+    for value in [c for c in coords if c > high]:
+        if not inside(low, value):
+            break
+        high = value
+    if vertical:
+        return db.Box(box.left, low, box.right, high)
+    return db.Box(low, box.bottom, high, box.top)
+
+
+def _holds(outer, inner):
+    return (outer.left <= inner.left and outer.bottom <= inner.bottom
+            and outer.right >= inner.right and outer.top >= inner.top)
+
+
+# FORMAT
+def _decimal(value, places):
+    sign = "-" if value < 0 else ""
+    whole, part = divmod(abs(value), 10 ** places)
+    text = f"{sign}{whole}.{part:0{places}d}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _um(value):
+    return _decimal(value, 3)
+
+
+def _area(value):
+    return _decimal((value + 50) // 100, 4)    # dbu^2 to um^2, rounded half up to 4 places
+
+
+def _rect_lines(polygons, indent):
+    boxes = sorted({box for polygon in polygons for box in _rectangles(polygon)},
+                   key=lambda b: (b.left, b.bottom, b.right, b.top))
+    return [f"{indent}RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in boxes]
+
+
+def _format(cell, rules, width, height, pins, obstructions, areas):
+    name = cell.name
+    lines = [
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {_um(width)} BY {_um(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {rules['site']} ;",
+    ]
+
+    for pin in sorted(pins):
+        lines.append(f"  PIN {pin}")
+        lines.append(f"    DIRECTION {cell.direction(pin)} ;")
+        if pin in SUPPLIES:
+            lines.append(f"    USE {'POWER' if pin == 'VDD' else 'GROUND'} ;")
+            lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines.append("    USE SIGNAL ;")
+            gate, diff = areas[pin]
+            if diff:
+                lines.append(f"    ANTENNADIFFAREA {_area(diff)} LAYER {METAL1} ;")
+            if gate:
+                lines.append("    ANTENNAMODEL OXIDE1 ;")
+                lines.append(f"      ANTENNAGATEAREA {_area(gate)} LAYER {METAL1} ;")
+        lines.append("    PORT")
+        lines.append(f"      LAYER {METAL1} ;")
+        lines.extend(_rect_lines([pins[pin][0]], "        "))
+        lines.append("    END")
+        lines.append(f"  END {pin}")
+
+    if obstructions:
+        lines.append("  OBS")
+        lines.append(f"    LAYER {METAL1} ;")
+        lines.extend(_rect_lines(obstructions, "      "))
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

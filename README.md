@@ -1,0 +1,39 @@
+# trpass
+
+trpass is a small standard-cell library for the IHP SG13G2 kit and the Python tool that builds it. The library holds pass-transistor XOR and adder cells (CPL, DPL, DCVSPG, SRPL and networks synthesised from binary decision diagrams) beside static CMOS versions drawn in the same 3.78 um row template as the kit's `sg13g2_stdcell`. The question we answer for arithmetic block teams is whether these cells beat the kit's own cells in area, delay or energy once they are drawn, extracted and routed, and whether their dual-rail pins can be reached by the router.
+
+## Cells
+
+| cell | family | inputs | outputs |
+|---|---|---|---|
+| xor2_cmos_1 | static CMOS | A B | X |
+| xor2_cpl_1 | CPL with output inverters and a cross-coupled pMOS restorer | A A_N B B_N | X X_N |
+
+Each cell lives in cells/CELL/ with its schematic (CELL.cdl), its KLayout layout macro (CELL.rb) and its description (CELL.toml). Everything else is built under build/. The committed LEF views in lef/ are what users take, and sign-off holds them equal to a fresh build.
+
+## Set-up
+
+The EDA tools are the ones on the machine: KLayout, Magic, netgen, ngspice 45, OpenROAD and Yosys, with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command installed on the machine, which judges every layout and view. Only a last line of `SIGNOFF PASS` from `signoff run signoff/trpass.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which names every part not built yet.
+
+On a fresh machine:
+
+```
+make report    # builds every cell and view, then runs signoff
+make test      # the project's own tests (pytest)
+```
+
+`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, numpy and pytest from PyPI. `make publish` copies the built LEF over the committed copies.
+
+## Command line
+
+| command | what it does |
+|---|---|
+| `trpass layout CELL` | runs the cell's macro with `klayout -zz -r` and writes build/gds/CELL.gds and build/lef/CELL.lef |
+| `trpass lef CELL` | writes build/lef/CELL.lef from build/gds/CELL.gds |
+| `trpass check CELL --drc --lvs` | runs `signoff run signoff/trpass.toml --only drc,lvs` and passes its output and exit status through |
+| `trpass extract CELL --pex magic` | runs `signoff extract signoff/trpass.toml CELL`, which writes build/extracted/CELL.spice |
+
+## Documents
+
+- doc/design_review.rst holds the findings of the design reviews and the test or run that covers each.
+- doc/xor2_cpl_1_sizing.md gives the write-margin bench that sized xor2_cpl_1.
