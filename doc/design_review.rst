@@ -80,3 +80,33 @@ First review
      - medium
      - Capacitance is taken at the first slew and load, the slew-dependent charge goes to ``internal_power``, and the study flags block paths through such pins.
      - STA against a transistor-level simulation of an add8 path. Open until Comparison.
+
+Antenna data in the LEF
+-----------------------
+
+The second review found that our LEF carried no antenna data, so a router could not protect the cells' gates (case 4 below). The LEF writer now gives every signal pin its gate area (GatPoly AND Activ of every gate that its Metal1 reaches through Cont) and its diffusion area (the Activ NOT GatPoly pieces it reaches through Cont), in the kit's format. The areas agree with the kit LEF on every kit cell that has no Via1 (``test_kit_library_antenna``). That change was then reviewed on its own, against OpenROAD 26Q2 and the kit's antenna deck, with these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - OpenROAD's antenna check counts a gate only on an input pin. A gate on an output pin (a latch or restorer on the output node) is protected only by that output's own diffusion, and the kit's deck credits a diffusion as a diode only above 0.16 um2.
+     - medium
+     - The writer refuses an output that drives gate area with 0.16 um2 of diffusion or less.
+     - ``test_output_gate_needs_its_diffusion`` (0.1598 refused, 0.16014 accepted) and ``test_input_gate_is_left_to_the_router``. Closed.
+   * - A2
+     - Rounding half up wrote a diffusion of 0.15997 um2 as 0.16, where OpenROAD's ratio steps from 200 to 3200.
+     - low
+     - Gate areas are rounded up and diffusion areas down.
+     - ``test_areas_round_to_the_safe_side``. Closed.
+   * - A3
+     - Above about 1 um2 of diffusion on a net, OpenROAD allows a larger ratio than the kit's deck (20000).
+     - low
+     - None in the writer. A violation needs about 5000 um2 of metal on one gate.
+     - The kit's antenna deck on the routed block, which signoff's routed check leaves out. Open until Routing.

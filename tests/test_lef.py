@@ -306,3 +306,45 @@ def test_missing_template(tmp_path):
     path = cases.write(tmp_path / "case.gds")
     with pytest.raises(lef.LefError, match="row template"):
         lef.write_lef(path, CASE_CELL, tmp_path / "case.lef", template=tmp_path / "none.toml")
+
+
+# OUTPUT GATES AND ROUNDING
+# N2's source piece (pin A) is 0.34 um long; growing its Activ upward from
+# y = 1.02 sets A's diffusion to 0.34 x height.
+def _grown_source(height):
+    return [("activ", (1.87, 1.02, 2.21, 0.60 + height))]
+
+
+A_AS_OUTPUT = Cell(name=cases.NAME, family="case", inputs=["B", "Y"], outputs=["A"], function={"A": "B"})
+
+
+@pytest.mark.parametrize("height,refused", [(0.470, True), (0.471, False)])
+def test_output_gate_needs_its_diffusion(tmp_path, height, refused):
+    # 0.34 x 0.470 = 0.1598 and 0.34 x 0.471 = 0.16014 um2 against 0.16
+    gds = cases.write(tmp_path / "case.gds", extra=_grown_source(height))
+    out = tmp_path / "case.lef"
+    if refused:
+        with pytest.raises(lef.LefError, match="output A drives 0.3068 um2 of gate"):
+            lef.write_lef(gds, A_AS_OUTPUT, out)
+    else:
+        assert "ANTENNAGATEAREA 0.3068" in lef.write_lef(gds, A_AS_OUTPUT, out).read_text()
+
+
+def test_input_gate_is_left_to_the_router(tmp_path):
+    gds = cases.write(tmp_path / "case.gds", extra=_grown_source(0.470))
+    assert lef.write_lef(gds, CASE_CELL, tmp_path / "case.lef").is_file()
+
+
+def test_areas_round_to_the_safe_side(tmp_path):
+    # diffusion 0.34 x 0.470 + 0.001 x 0.170 = 0.15997 is written 0.1599,
+    # not 0.16; a sliver of gate 0.13 x 0.007 = 0.00091 under the inverter
+    # gate makes A's gate 0.30771, written 0.3078
+    edge = [("activ", (2.210, 0.60, 2.211, 0.77))]
+    sliver = [("activ", (2.90, 1.950, 3.10, 1.957))]
+    gds = cases.write(tmp_path / "case.gds", extra=[*_grown_source(0.470), *edge, *sliver])
+    pins = _macros(lef.write_lef(gds, CASE_CELL, tmp_path / "case.lef").read_text())[cases.NAME]["pins"]
+    assert _antenna_lines(pins["A"]) == [
+        "ANTENNADIFFAREA 0.1599 LAYER Metal1 ;",
+        "ANTENNAMODEL OXIDE1 ;",
+        "ANTENNAGATEAREA 0.3078 LAYER Metal1 ;",
+    ]

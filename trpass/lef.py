@@ -41,6 +41,7 @@ def write_lef(gds, cell, out, template=TEMPLATE):
         raise LefError(f"{gds}: pin {', '.join(missing)} of {cell.name} has no label on Metal1")
 
     areas = _antenna(layout, top, rules, pins)
+    _check_output_gates(cell, areas, layout.dbu, gds)
     text = _format(cell, rules, width, height, pins, obstructions, areas)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -230,6 +231,23 @@ def _antenna(layout, top, rules, pins):
     return areas
 
 
+# OpenROAD's antenna check takes only gates on input pins, so a gate on an
+# output pin is judged by the output's own diffusion alone. The kit's deck
+# credits that diffusion as a diode only above 0.16 um2.
+DIODE_AREA_UM2 = 0.16
+
+
+def _check_output_gates(cell, areas, dbu, gds):
+    for name, (gate, diff) in sorted(areas.items()):
+        if cell.direction(name) != "OUTPUT" or not gate:
+            continue
+        if diff * dbu * dbu <= DIODE_AREA_UM2:
+            raise LefError(
+                f"{gds}: output {name} drives {gate * dbu * dbu:.4f} um2 of gate but has only "
+                f"{diff * dbu * dbu:.4f} um2 of diffusion, no more than the {DIODE_AREA_UM2} um2 "
+                "that protects it, and routers check no gate on an output")
+
+
 # RECTANGLES
 # Each merged island is written as the rectangles grown from its horizontal
 # and vertical slabs, so the set overlaps like the kit's own LEF and has no
@@ -293,8 +311,14 @@ def _um(value):
     return _decimal(value, 3)
 
 
-def _area(value):
-    return _decimal((value + 50) // 100, 4)    # dbu^2 to um^2, rounded half up to 4 places
+# Areas go from dbu^2 to um^2 at 4 places. Gate area is rounded up and
+# diffusion down, so the LEF never shows a net as safer than its layout.
+def _gate_area(value):
+    return _decimal(-(-value // 100), 4)
+
+
+def _diff_area(value):
+    return _decimal(value // 100, 4)
 
 
 def _rect_lines(polygons, indent):
@@ -329,10 +353,10 @@ def _format(cell, rules, width, height, pins, obstructions, areas):
             lines.append("    USE SIGNAL ;")
             gate, diff = areas[pin]
             if diff:
-                lines.append(f"    ANTENNADIFFAREA {_area(diff)} LAYER {METAL1} ;")
+                lines.append(f"    ANTENNADIFFAREA {_diff_area(diff)} LAYER {METAL1} ;")
             if gate:
                 lines.append("    ANTENNAMODEL OXIDE1 ;")
-                lines.append(f"      ANTENNAGATEAREA {_area(gate)} LAYER {METAL1} ;")
+                lines.append(f"      ANTENNAGATEAREA {_gate_area(gate)} LAYER {METAL1} ;")
         lines.append("    PORT")
         lines.append(f"      LAYER {METAL1} ;")
         lines.extend(_rect_lines([pins[pin][0]], "        "))
