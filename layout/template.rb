@@ -27,7 +27,7 @@ module Trpass
     nmos_activ_min_y: 0.48,   # tap pSD plus pSD.j
     nmos_activ_max_y: 1.58,   # pMOS region pSD less 0.18
     pmos_activ_min_y: 2.06,   # template NWell plus PCell NWell enclosure
-    pmos_activ_max_y: 3.42,   # pMOS region pSD less PCell pSD enclosure
+    pmos_activ_max_y: 3.30,   # pMOS region pSD less pSD.i for the gate
     side_activ_space: 0.105,  # half of Act.b, so abutting cells keep it
   }
 
@@ -148,6 +148,29 @@ module Trpass
     def pmos(x, y, w, l: 0.13, ng: 1)
       check_band("pmos", y, w, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
       device("pmos", x, y, w, l, ng)
+    end
+
+    # A row of gates on one Activ strip, drawn from layers with the PCell's
+    # rule values. Use it where the shared diffusions need contacts that are
+    # not full columns, which the PCells cannot leave out. spans holds the
+    # Activ length before the first gate, between gates and after the last.
+    # Contacts and Metal1 are left to the cell. Returns the gate left edges.
+    def strip(kind, x, y, w, spans, l: 0.13)
+      case kind
+      when :nmos then check_band("nmos", y, w, RULES[:nmos_activ_min_y], RULES[:nmos_activ_max_y])
+      when :pmos then check_band("pmos", y, w, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
+      else raise "#{@name}: strip of unknown kind #{kind}"
+      end
+      cap = RULES[:poly_endcap]
+      edge = x + spans.first
+      gates = spans.drop(1).map do |span|
+        rect(:gatpoly, edge, y - cap, edge + l, y + w + cap)
+        left = edge
+        edge += l + span
+        left
+      end
+      rect(:activ, x, y, edge, y + w)
+      gates
     end
 
     def check_band(kind, y, w, low, high)

@@ -348,3 +348,10 @@ def test_areas_round_to_the_safe_side(tmp_path):
         "ANTENNAMODEL OXIDE1 ;",
         "ANTENNAGATEAREA 0.3078 LAYER Metal1 ;",
     ]
+
+
+@pytest.mark.parametrize("inputs", [["A", "B"], ["B", "A"]])
+def test_pins_in_port_order(tmp_path, inputs):
+    cell = Cell(name=cases.NAME, family="case", inputs=inputs, outputs=["Y"], function={"Y": "A&B"})
+    text = lef.write_lef(cases.write(tmp_path / "case.gds"), cell, tmp_path / "case.lef").read_text()
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == [*inputs, "Y", "VDD", "VSS"]

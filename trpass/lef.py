@@ -343,7 +343,8 @@ def _format(cell, rules, width, height, pins, obstructions, areas):
         f"  SITE {rules['site']} ;",
     ]
 
-    for pin in sorted(pins):
+    # pins in the schematic's port order, which signoff's LVS holds the LEF to
+    for pin in cell.ports:
         lines.append(f"  PIN {pin}")
         lines.append(f"    DIRECTION {cell.direction(pin)} ;")
         if pin in SUPPLIES:
