@@ -69,3 +69,25 @@ def test_garbled_kit_gds_fails(tmp_path):
 def test_unknown_kit_fails():
     with pytest.raises(template.TemplateError, match="nokit"):
         template.measure(kit="nokit", pdk_root=PDK_ROOT)
+
+
+# The frame of a drawn cell: the case inverter of the command-line tests,
+# three sites wide, built with layout/template.rb.
+def test_drawn_frame_matches_template(tmp_path):
+    import shutil
+
+    from click.testing import CliRunner
+
+    from trpass import ROOT
+    from trpass.cli import main
+
+    for folder in ("layout", "tech"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copytree(ROOT / "tests" / "cases" / "cli" / "inv_case_1", tmp_path / "cells" / "inv_case_1")
+    result = CliRunner().invoke(main, ["--root", str(tmp_path), "layout", "inv_case_1"])
+    assert result.exit_code == 0, result.output
+
+    drawn = template.measure_drawn(tmp_path / "build" / "gds" / "inv_case_1.gds", "inv_case_1")
+    lines = template.differences(template.load(), drawn, source="inv_case_1")
+    assert lines == ["site_width: template 480, inv_case_1 None (database units)"]
+    assert drawn["width"] == 3 * 480

@@ -185,6 +185,20 @@ def measure(kit=KIT, pdk_root=None):
     return filler
 
 
+def measure_drawn(gds, name):
+    """The template numbers of one of our own cells, for the frame that
+    layout/template.rb draws."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise TemplateError(f"can't read {gds}: {error}") from None
+    drawn = _measure_cell(layout, name)
+    drawn["site_width"] = None
+    drawn["layers"] = LAYERS
+    return drawn
+
+
 # COMPARISON
 def _dbu(value):
     return round(value * 1000)
@@ -224,11 +238,11 @@ def expected(template):
         raise TemplateError(f"the template file has no {error}") from None
 
 
-def differences(template, measured):
-    """Every template number that differs from the kit's, as text lines."""
+def differences(template, measured, source="kit"):
+    """Every template number that differs from the measured one, as text lines."""
     lines = []
     for key, want in expected(template).items():
         got = measured.get(key)
         if got != want:
-            lines.append(f"{key}: template {want}, kit {got} (database units)")
+            lines.append(f"{key}: template {want}, {source} {got} (database units)")
     return lines
