@@ -110,3 +110,43 @@ The second review found that our LEF carried no antenna data, so a router could 
      - low
      - None in the writer. A violation needs about 5000 um2 of metal on one gate.
      - The kit's antenna deck on the routed block, which signoff's routed check leaves out. Open until Routing.
+
+Second review
+-------------
+
+The second review worked five cases from the plan and the specification without simulating them. We ran the shortest simulation that shows each case where the part exists. The rule of each case that belongs to a later part is written into its row on signoff/pending, and the row stays open until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
+     - high
+     - The write-margin bench runs with one driver on N cells. For xor2_cpl_1 the largest N that flips within 10 ns at every write-margin corner is 22, with 3 sigma on every copy (``run.py fanout``, doc/xor2_cpl_1_sizing.md). The limit goes into Liberty with the characterisation, and fa_srpl_1 gets the same bench with its own outputs as drivers.
+     - The fan-out run of benches/xor2_cpl_1 for xor2_cpl_1 (done). The Liberty limit and its block check are open until Characterisation and Routing, and the SRPL bench until Central adders.
+   * - S2
+     - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.
+     - high
+     - Outputs coupled by a latch or load are characterised with the partner rail both unloaded and at max_capacitance, and the slower value is kept. xor2_cpl_1 is not coupled this way, because its outputs come from inverters on the restored nodes. A schematic run at typ (benches/partner_load) gives the X delay within 2.2 ps whether X_N carries 1 fF or 300 fF, while X_N itself slows from 101 ps to 768 ps.
+     - benches/partner_load for xor2_cpl_1 (done). Open for fa_srpl_1, fa_dcvspg_1 and xor2_dcvspg_1 until their characterisation.
+   * - S3
+     - The comparison measures delay from the cell's pin, so it leaves out the slowdown of the input driver that a pass-fed pin loads and the inverter that makes each complement rail. A pass cell can be reported as beating the kit when the whole path is slower.
+     - high
+     - Delay runs from the input of the common input driver to the cell's output, with the complement inverter inside the path, for every family and the kit.
+     - Open until Comparison.
+   * - S4
+     - The LEF carried no antenna data, so OpenROAD had no gate area to protect on a long wire to an input.
+     - medium
+     - The LEF writer computes each pin's gate and diffusion area from the GDS (see the section above).
+     - ``test_case_antenna_by_hand`` (a gate pin and a pass-fed pin by hand) and ``test_kit_library_antenna``. Closed.
+   * - S5
+     - Liberty would count a latch's fight energy twice on a falling pass-fed pin, once in the output arc, whose energy comes from the supplies, and again in the pin's slew-dependent ``internal_power``.
+     - medium
+     - A pass-fed pin's ``internal_power`` holds only the energy that its driver delivers, the energy from the cell's own supply stays in the output arc, and the sum is checked against one full transition. This replaces the split of review row 13.
+     - Open until Characterisation (xor2_cpl_1's A and A_N fight its restorers too).
