@@ -25,7 +25,7 @@ module Trpass
     pmos_psd_enclosure: 0.18, # PCell pSD around Activ
     pmos_nwell_enclosure: 0.31, # PCell NWell around Activ
     nmos_activ_min_y: 0.48,   # tap pSD plus pSD.j
-    nmos_activ_max_y: 1.58,   # pMOS region pSD less 0.18
+    nmos_activ_max_y: 1.44,   # NW.d 0.31 to the template NWell at 1.75
     pmos_activ_min_y: 2.06,   # template NWell plus PCell NWell enclosure
     pmos_activ_max_y: 3.30,   # pMOS region pSD less pSD.i for the gate
     side_activ_space: 0.105,  # half of Act.b, so abutting cells keep it
@@ -141,12 +141,12 @@ module Trpass
     # x, y is the lower left corner of the device's Activ. The PCell's source
     # contact column is at x + 0.07 and its first gate at x + 0.34.
     def nmos(x, y, w, l: 0.13, ng: 1)
-      check_band("nmos", y, w, RULES[:nmos_activ_min_y], RULES[:nmos_activ_max_y])
+      check_band("nmos", y, w / ng, RULES[:nmos_activ_min_y], RULES[:nmos_activ_max_y])
       device("nmos", x, y, w, l, ng)
     end
 
     def pmos(x, y, w, l: 0.13, ng: 1)
-      check_band("pmos", y, w, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
+      check_band("pmos", y, w / ng, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
       device("pmos", x, y, w, l, ng)
     end
 
