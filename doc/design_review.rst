@@ -69,7 +69,7 @@ First review
      - The write-margin bench missed the worst corner (mos_sf) and the real driver, so a latch that passes the bench fails in a block.
      - high
      - The bench runs at mos_ss and mos_sf, 1.08 V, 125 C and -40 C, with sg13g2_inv_1 drivers and 3 sigma gate offsets on the fighting devices.
-     - The xor2_cpl_1 restorer bench (doc/xor2_cpl_1_sizing.md). The signoff spec row of each ratioed cell is open until Central adders.
+     - The xor2_cpl_1 restorer bench on the schematic and on the extracted netlist (doc/xor2_cpl_1_sizing.md). The signoff spec row of each ratioed cell is open until Central adders.
    * - 12
      - Every placement class lies on one 0.06 um lattice, so a LEF pin moved by a multiple of it keeps its least access count.
      - medium
@@ -128,7 +128,7 @@ The second review worked five cases from the plan and the specification without 
    * - S1
      - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
      - high
-     - The write-margin bench runs with one driver on N cells. For xor2_cpl_1 the largest N that flips within 10 ns at every write-margin corner is 22, with 3 sigma on every copy (``run.py fanout``, doc/xor2_cpl_1_sizing.md). The limit goes into Liberty with the characterisation, and fa_srpl_1 gets the same bench with its own outputs as drivers.
+     - The write-margin bench runs with one driver on N cells. For xor2_cpl_1 the largest N that flips within 10 ns at every write-margin corner is 22 on the schematic and 20 on the extracted netlist, with 3 sigma on every copy (``run.py fanout``, doc/xor2_cpl_1_sizing.md). The limit goes into Liberty with the characterisation, and fa_srpl_1 gets the same bench with its own outputs as drivers.
      - The fan-out run of benches/xor2_cpl_1 for xor2_cpl_1 (done). The Liberty limit and its block check are open until Characterisation and Routing, and the SRPL bench until Central adders.
    * - S2
      - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.

@@ -849,3 +849,58 @@ def test_write_measures_against_waveform(cell, cases, runs, name, mode):
     assert result["margin"] == pytest.approx(vm - vlow, abs=1e-3)
     assert abs(wave["v(x)"][end] - VDD * x) < 0.1 * VDD
     assert abs(wave["v(x_n)"][end] - VDD * (1 - x)) < 0.1 * VDD
+
+
+# EXTRACTED NETLIST
+EXTRACTED = CASES / "extracted_style.spice"
+
+
+def test_extracted_devices_map_to_the_schematic(cell, tmp_path):
+    lines = run.extracted_subckt(EXTRACTED, cell, {"MN0": -0.0377, "MP0": -0.0409}, held=None)
+    text = "\n".join(lines)
+
+    # MN0 is X3 (gate B, channel A and N_X), MP0 is X1 (restorer of N_X)
+    assert "VX3 g_x3 B__g dc {d_mn0}" in text
+    assert "X3 A__s0 g_x3 n_x__d1 VSS__w sg13_lv_nmos" in text
+    assert "VX1 g_x1 n_xn dc {d_mp0}" in text
+    assert "d_mn0=-0.0377" in lines[0] and "d_mp0=-0.0409" in lines[0] and "d_mn1=0" in lines[0]
+
+    # both fingers of MP2 take its offset, and R and C lines pass through
+    assert text.count("dc {d_mp2}") == 2
+    assert "Rw0 A A__s0 9.65" in text and "C0 n_x VSS 0.8f" in text
+
+
+def test_extracted_held_restorer_is_tied_to_vss(cell):
+    held = next(dev for dev in cell.devices if dev.name == "MP0")
+    text = "\n".join(run.extracted_subckt(EXTRACTED, cell, {}, held=held))
+    assert "VX1 g_x1 VSS dc {d_mp0}" in text
+    assert "VX0 g_x0 n_x dc {d_mp1}" in text
+
+
+def test_extracted_unknown_device_fails(cell, tmp_path):
+    path = tmp_path / "unknown.spice"
+    path.write_text(EXTRACTED.read_text().replace("X3 A__s0 B__g", "X3 A__s0 X__g"))
+    with pytest.raises(ValueError, match="X3 matches 0 schematic devices"):
+        run.extracted_subckt(path, cell, {})
+
+
+def test_extracted_missing_device_fails(cell, tmp_path):
+    path = tmp_path / "missing.spice"
+    path.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines()
+                              if not line.startswith("X9 ")))
+    with pytest.raises(ValueError, match="no extracted device for MN5"):
+        run.extracted_subckt(path, cell, {})
+
+
+def test_extracted_wrong_subckt_fails(cell, tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(EXTRACTED.read_text().replace(".subckt xor2_cpl_1", ".subckt xor2_cmos_1"))
+    with pytest.raises(ValueError, match="subcircuit xor2_cmos_1"):
+        run.extracted_subckt(path, cell, {})
+
+
+def test_extracted_netlist_has_no_restorer_sweep(cell, monkeypatch):
+    monkeypatch.setattr(run, "NETLIST", EXTRACTED)
+    bench = run.Bench(cell, restorer_w=0.3, jobs=1)
+    with pytest.raises(ValueError, match="own restorer width"):
+        bench.common("slow", {})

@@ -38,6 +38,7 @@ WINDOW = 10e-9
 DRIVER_MODES = {"chain": 1, "pair": 0}
 FRESH = False
 VARIANT = ""                        # run subfolder for a non-default window or offset
+NETLIST = None                      # an extracted netlist in place of the CDL
 
 
 # NETLIST
@@ -210,6 +211,48 @@ def cell_subckt(cell, offsets, restorer_w=None, held=None, name=CELL):
     return lines
 
 
+# Magic names the pieces of a net NET__SUFFIX, so a device is matched to the
+# schematic by its kind, its gate net and the set of its channel nets.
+def base_net(name):
+    return name.split("__", 1)[0].upper()
+
+
+def extracted_subckt(path, cell, offsets, held=None, name=CELL):
+    params = " ".join(f"{offset_name(dev)}={offsets.get(dev.name, 0.0):.6g}"
+                      for dev in cell.devices)
+    lines, found = [], set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            if fields[1] != name:
+                raise ValueError(f"{path}: subcircuit {fields[1]}, not {name}")
+            lines.append(f"{line} {params}")
+            continue
+        model = fields[5] if len(fields) > 5 else ""
+        if fields[0][0] in "Xx" and model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source = fields[1:4]
+            kind = "n" if model.endswith("nmos") else "p"
+            matches = [dev for dev in cell.devices if dev.kind == kind
+                       and dev.g.upper() == base_net(gate)
+                       and {dev.d.upper(), dev.s.upper()} == {base_net(drain), base_net(source)}]
+            if len(matches) != 1:
+                raise ValueError(f"{path}: {fields[0]} matches {len(matches)} schematic devices")
+            dev = matches[0]
+            found.add(dev.name)
+            net = f"g_{fields[0].lower()}"
+            tied = "VSS" if held is not None and dev is held else gate
+            lines.append(f"V{fields[0]} {net} {tied} dc {{{offset_name(dev)}}}")
+            lines.append(" ".join([fields[0], drain, net, *fields[3:]]))
+            continue
+        lines.append(line)
+    missing = sorted(dev.name for dev in cell.devices if dev.name not in found)
+    if missing:
+        raise ValueError(f"{path}: no extracted device for {', '.join(missing)}")
+    return lines
+
+
 def output_inverter_subckt(cell):
     node = cell.pass_nodes[0]
     nmos, pmos = cell.inverters[node]
@@ -321,8 +364,13 @@ class Bench:
         return [f".param {key}={value:.6g}" for key, value in params.items()]
 
     def common(self, corner, offsets, held=None):
-        lines = (cell_subckt(self.cell, offsets, self.restorer_w, held)
-                 + output_inverter_subckt(self.cell) + driver_subckt())
+        if NETLIST is not None:
+            if self.restorer_w is not None:
+                raise ValueError("an extracted netlist has its own restorer width")
+            netlist = extracted_subckt(NETLIST, self.cell, offsets, held)
+        else:
+            netlist = cell_subckt(self.cell, offsets, self.restorer_w, held)
+        lines = netlist + output_inverter_subckt(self.cell) + driver_subckt()
         return {"corner.spice": corner_lines(corner), "cell.spice": lines}
 
     def switching_level(self, corner):
@@ -671,7 +719,7 @@ PARTS = ("structure", "levels", "margin", "sweep", "fanout")
 
 
 def main():
-    global FRESH, SIGMAS, WINDOW, VARIANT
+    global FRESH, SIGMAS, WINDOW, VARIANT, NETLIST
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", nargs="*", metavar="PART",
                         help=f"one or more of {', '.join(PARTS)}, or all (the default)")
@@ -684,9 +732,16 @@ def main():
     parser.add_argument("--window", type=float, default=WINDOW * 1e9,
                         help="time allowed for a write, in ns")
     parser.add_argument("--fresh", action="store_true", help="run every deck again")
+    parser.add_argument("--netlist", type=Path,
+                        help="the extracted netlist (build/extracted/xor2_cpl_1.spice) in place of the CDL")
     args = parser.parse_args()
     FRESH = args.fresh
     variant = []
+    if args.netlist is not None:
+        if not args.netlist.is_file():
+            parser.error(f"no netlist {args.netlist}")
+        NETLIST = args.netlist.resolve()
+        variant.append("extracted")
     if args.sigmas != SIGMAS:
         variant.append(f"sigma{args.sigmas:g}")
     if args.window != WINDOW * 1e9:

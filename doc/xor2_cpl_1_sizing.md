@@ -150,6 +150,27 @@ Worst time from the driver's input edge to the fought node at Vm, in ps, copies 
 
 The limit comes from the slow corner in the chain arrangement. There the restorer currents hold A close to the switching level of the inv_1 that makes A_N, so A_N and the other nodes rise slowly and the flip completes only after several nanoseconds. At 23 cells the fought node is still falling at the end of the window (0.567 V against a Vm of 0.545 V), and with a 100 ns window the same case flips 10.0 ns after the driver's input edge. N = 22 is therefore the largest fan-out that flips within the 10 ns window at every corner. Beyond it the write is late rather than lost. The delay is already 1 ns at N = 8, so a Liberty limit that also bounds the delay will be lower.
 
+## Extracted netlist
+
+run.py takes the netlist that `signoff extract` writes in place of the CDL with `--netlist build/extracted/xor2_cpl_1.spice`. Each extracted device is matched to its schematic device by its kind, gate net and channel nets, and gets the same gate offset source, so the fights are the same as above. The output inverter that sets Vm stays the schematic one. The netlist has the wire resistance and capacitance of the 13-site layout (parasitics = "rc").
+
+| corner | static fight level (V) | static margin (V) | all 16 transient writes flip | worst delay to Vm (ps) | worst restore to 0.9 VDD (ps) |
+|---|---|---|---|---|---|
+| slow | 0.101 | +0.444 | yes | 88 | 424 |
+| cold | 0.092 | +0.450 | yes | 92 | 411 |
+| sf_hot | 0.155 | +0.426 | yes | 72 | 318 |
+| sf_cold | 0.147 | +0.432 | yes | 75 | 295 |
+
+The static margin moves by 1 mV against the schematic. The write is 20 to 30 % slower with the wiring parasitics. The pass gates again swing rail to rail and X is A xor B at every corner.
+
+The fan-out falls to 20. With 22 copies every corner but slow flips in every copy mode, and at slow the worst mode (copies with both devices stronger, chain arrangement) flips at 20 cells after 8.5 ns and not at 21 within the 10 ns window.
+
+| cells, slow, worst copy mode | chain (ps) | pair (ps) |
+|---|---|---|
+| 16 | 5180 | 1100 |
+| 20 | 8541 | 1405 |
+| 21 | no flip | 1482 |
+
 ## Commands and run folders
 
 Every command runs from the repository root. run.py reuses a run folder whose inputs and log are unchanged, and `--fresh` runs every deck again. Each command also writes its tables to build/bench/xor2_cpl_1/report_PARTS.md (report_all.md for the whole run). The whole run with `--fresh` took 21 minutes on 8 cores, nearly all of it in the fan-out search.
@@ -169,6 +190,5 @@ CASE is `afall_b1`, `arise_b1`, `afall_b0`, `arise_b0`, `brise_a0`, `bfall_a0`, 
 
 ## Open points
 
-- The schematic has no wiring or diffusion parasitics beyond the model's own junctions. The margins must be run again on the extracted netlist once the layout exists.
 - The offsets cover threshold mismatch only, and Vm is taken without mismatch in the output inverter. Both are small against a static margin of 0.43 V.
-- The fan-out figure depends on the 10 ns window and on putting 3 sigma on every copy. The part that sets the Liberty limit should choose a delay bound and read N from the table above.
+- The fan-out figure (22 on the schematic, 20 on the extracted netlist) depends on the 10 ns window and on putting 3 sigma on every copy. The part that sets the Liberty limit should choose a delay bound and read N from the table above.
