@@ -144,7 +144,7 @@ The second review worked five cases from the plan and the specification without 
      - The LEF carried no antenna data, so OpenROAD had no gate area to protect on a long wire to an input.
      - medium
      - The LEF writer computes each pin's gate and diffusion area from the GDS (see the section above).
-     - ``test_case_antenna_by_hand`` (a gate pin and a pass-fed pin by hand) and ``test_kit_library_antenna``. Closed.
+     - ``test_case_antenna_by_hand`` (a gate pin and a pass-fed pin against hand-calculated areas) and ``test_kit_library_antenna``. Closed.
    * - S5
      - Liberty would count a latch's fight energy twice on a falling pass-fed pin, once in the output arc, whose energy comes from the supplies, and again in the pin's slew-dependent ``internal_power``.
      - medium

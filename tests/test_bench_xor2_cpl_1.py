@@ -33,7 +33,7 @@ FIGHTS = {
     "bfall_a1": ("N_X", "MN1", "A_N", "MP0", "bn"),
 }
 
-# 3 sigma by hand, delvto_mm / sqrt(W L) with W and L in um
+# 3 sigma from the hand calculation delvto_mm / sqrt(W L) with W and L in um
 PASS_OFFSET = -3 * 0.0039 / math.sqrt(0.74 * 0.13)
 RESTORER_OFFSET = -3 * 0.0022 / math.sqrt(0.20 * 0.13)
 DRIVER_OFFSET = -3 * 0.0039 / math.sqrt(0.74 * 0.13)
@@ -742,7 +742,7 @@ def test_switching_level_against_slow_ramp(cell, runs, tmp_path):
 
 
 # The fought node of afall_b1 forced by VN. The driver pull-down of A, the pass
-# device MN0 and the held restorer MP0 are written out by hand with the sizes of
+# device MN0 and the held restorer MP0 are written out in this deck with the sizes of
 # the schematic table, and the level is where VN carries no current.
 BALANCE_DECK = """pull-down path of afall_b1 against its held restorer
 .include corner.spice
