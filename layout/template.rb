@@ -141,12 +141,12 @@ module Trpass
     # x, y is the lower left corner of the device's Activ. The PCell's source
     # contact column is at x + 0.07 and its first gate at x + 0.34.
     def nmos(x, y, w, l: 0.13, ng: 1)
-      check_band("nmos", y, w / ng, RULES[:nmos_activ_min_y], RULES[:nmos_activ_max_y])
+      check_band(:nmos, y, w / ng)
       device("nmos", x, y, w, l, ng)
     end
 
     def pmos(x, y, w, l: 0.13, ng: 1)
-      check_band("pmos", y, w / ng, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
+      check_band(:pmos, y, w / ng)
       device("pmos", x, y, w, l, ng)
     end
 
@@ -156,11 +156,7 @@ module Trpass
     # Activ length before the first gate, between gates and after the last.
     # Contacts and Metal1 are left to the cell. Returns the gate left edges.
     def strip(kind, x, y, w, spans, l: 0.13)
-      case kind
-      when :nmos then check_band("nmos", y, w, RULES[:nmos_activ_min_y], RULES[:nmos_activ_max_y])
-      when :pmos then check_band("pmos", y, w, RULES[:pmos_activ_min_y], RULES[:pmos_activ_max_y])
-      else raise "#{@name}: strip of unknown kind #{kind}"
-      end
+      check_band(kind, y, w)
       cap = RULES[:poly_endcap]
       edge = x + spans.first
       gates = spans.drop(1).map do |span|
@@ -173,7 +169,9 @@ module Trpass
       gates
     end
 
-    def check_band(kind, y, w, low, high)
+    def check_band(kind, y, w)
+      raise "#{@name}: no device band for #{kind}" unless %i[nmos pmos].include?(kind)
+      low, high = RULES[:"#{kind}_activ_min_y"], RULES[:"#{kind}_activ_max_y"]
       return if y >= low - 1e-6 && y + w <= high + 1e-6
       raise "#{@name}: #{kind} Activ #{y}..#{(y + w).round(3)} leaves the band #{low}..#{high}"
     end

@@ -877,25 +877,25 @@ def test_extracted_held_restorer_is_tied_to_vss(cell):
     assert "VX0 g_x0 n_x dc {d_mp1}" in text
 
 
-def test_extracted_unknown_device_fails(cell, tmp_path):
-    path = tmp_path / "unknown.spice"
-    path.write_text(EXTRACTED.read_text().replace("X3 A__s0 B__g", "X3 A__s0 X__g"))
-    with pytest.raises(ValueError, match="X3 matches 0 schematic devices"):
-        run.extracted_subckt(path, cell, {})
+def _without_x9(text):
+    return "\n".join(line for line in text.splitlines() if not line.startswith("X9 "))
 
 
-def test_extracted_missing_device_fails(cell, tmp_path):
-    path = tmp_path / "missing.spice"
-    path.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines()
-                              if not line.startswith("X9 ")))
-    with pytest.raises(ValueError, match="no extracted device for MN5"):
-        run.extracted_subckt(path, cell, {})
+# an unknown gate net, a schematic device left out, another cell's name
+BROKEN = {
+    "unknown_device": (lambda text: text.replace("X3 A__s0 B__g", "X3 A__s0 X__g"),
+                       "X3 matches 0 schematic devices"),
+    "missing_device": (_without_x9, "no extracted device for MN5"),
+    "wrong_subckt": (lambda text: text.replace(".subckt xor2_cpl_1", ".subckt xor2_cmos_1"),
+                     "subcircuit xor2_cmos_1"),
+}
 
 
-def test_extracted_wrong_subckt_fails(cell, tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(EXTRACTED.read_text().replace(".subckt xor2_cpl_1", ".subckt xor2_cmos_1"))
-    with pytest.raises(ValueError, match="subcircuit xor2_cmos_1"):
+@pytest.mark.parametrize("edit,message", BROKEN.values(), ids=BROKEN.keys())
+def test_extracted_netlist_broken_fails(cell, tmp_path, edit, message):
+    path = tmp_path / "broken.spice"
+    path.write_text(edit(EXTRACTED.read_text()))
+    with pytest.raises(ValueError, match=message):
         run.extracted_subckt(path, cell, {})
 
 

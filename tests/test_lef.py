@@ -249,24 +249,19 @@ def test_missing_boundary(tmp_path):
         lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")
 
 
-def test_label_on_no_metal1(tmp_path):
-    labels = {**cases.LABELS, "B": (0.47, 2.60)}
+# a label off the metal, a pin left unlabelled, a label that names no pin
+LABEL_FAULTS = {
+    "on_no_metal1": ({**cases.LABELS, "B": (0.47, 2.60)}, "label B .* on no Metal1"),
+    "missing": ({name: point for name, point in cases.LABELS.items() if name != "B"},
+                "pin B of and2_case_1 has no label"),
+    "not_a_pin": ({**cases.LABELS, "AN": (3.24, 1.50)}, "label AN is not a pin"),
+}
+
+
+@pytest.mark.parametrize("labels,message", LABEL_FAULTS.values(), ids=LABEL_FAULTS.keys())
+def test_label_faults(tmp_path, labels, message):
     path = cases.write(tmp_path / "case.gds", labels=labels)
-    with pytest.raises(lef.LefError, match="label B .* on no Metal1"):
-        lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")
-
-
-def test_missing_label(tmp_path):
-    labels = {name: point for name, point in cases.LABELS.items() if name != "B"}
-    path = cases.write(tmp_path / "case.gds", labels=labels)
-    with pytest.raises(lef.LefError, match="pin B of and2_case_1 has no label"):
-        lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")
-
-
-def test_label_not_a_pin(tmp_path):
-    labels = {**cases.LABELS, "AN": (3.24, 1.50)}
-    path = cases.write(tmp_path / "case.gds", labels=labels)
-    with pytest.raises(lef.LefError, match="label AN is not a pin"):
+    with pytest.raises(lef.LefError, match=message):
         lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")
 
 

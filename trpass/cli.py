@@ -9,8 +9,8 @@ from pathlib import Path
 import click
 
 from trpass import ROOT, cells
+from trpass.template import KIT, path as template_path
 
-KIT = "ihp-sg13g2"
 CONFIG = "signoff/trpass.toml"
 
 
@@ -82,7 +82,7 @@ def write_lef(root, cell, gds):
 
     out = build_dir(root, "lef") / f"{cell.name}.lef"
     try:
-        return lef.write_lef(gds, cell, out, template=Path(root) / "tech" / "template.toml")
+        return lef.write_lef(gds, cell, out, template=template_path(root))
     except lef.LefError as error:
         raise Failure(f"{cell.name}: {error}") from None
 

@@ -1,12 +1,11 @@
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from trpass import ROOT
+from trpass import template as row_template
 from trpass.cells import SUPPLIES
 
-TEMPLATE = ROOT / "tech" / "template.toml"
+TEMPLATE = row_template.path()
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 METAL1 = "Metal1"       # layer name in the kit's technology LEF
@@ -62,13 +61,10 @@ def antenna_areas(gds, cell_name, template=TEMPLATE):
 
 # TEMPLATE
 def _template(path):
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LefError(f"{path}: cannot read the row template ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LefError(f"{path}: {error}") from None
+        data = row_template.read(path)
+    except row_template.TemplateError as error:
+        raise LefError(str(error)) from None
     try:
         return {
             "site": str(data["site"]["name"]),

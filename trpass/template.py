@@ -22,14 +22,22 @@ class TemplateError(Exception):
     pass
 
 
-def load(root=ROOT):
-    path = Path(root) / "tech" / "template.toml"
+def path(root=ROOT):
+    return Path(root) / "tech" / "template.toml"
+
+
+def read(file):
+    file = Path(file)
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TemplateError(f"no template file {path}") from None
+        return tomllib.loads(file.read_text())
+    except OSError as error:
+        raise TemplateError(f"{file}: cannot read the row template ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: {error}") from None
+        raise TemplateError(f"{file}: {error}") from None
+
+
+def load(root=ROOT):
+    return read(path(root))
 
 
 def kit_gds(kit=KIT, pdk_root=None):

@@ -194,9 +194,13 @@ def offset_name(dev):
     return f"d_{dev.name.lower()}"
 
 
+def offset_params(cell, offsets):
+    return " ".join(f"{offset_name(dev)}={offsets.get(dev.name, 0.0):.6g}"
+                    for dev in cell.devices)
+
+
 def cell_subckt(cell, offsets, restorer_w=None, held=None, name=CELL):
-    params = " ".join(f"{offset_name(dev)}={offsets.get(dev.name, 0.0):.6g}"
-                      for dev in cell.devices)
+    params = offset_params(cell, offsets)
     lines = [f".subckt {name} {' '.join(cell.ports)} {params}"]
     for dev in cell.devices:
         width = dev.w
@@ -218,8 +222,7 @@ def base_net(name):
 
 
 def extracted_subckt(path, cell, offsets, held=None, name=CELL):
-    params = " ".join(f"{offset_name(dev)}={offsets.get(dev.name, 0.0):.6g}"
-                      for dev in cell.devices)
+    params = offset_params(cell, offsets)
     lines, found = [], set()
     for line in Path(path).read_text().splitlines():
         fields = line.split()
