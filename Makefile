@@ -2,9 +2,10 @@ PYTHON ?= python3
 VENV := build/venv
 TRPASS := $(VENV)/bin/trpass
 CELLS := $(sort $(notdir $(wildcard cells/*)))
+RATIOED := $(sort $(notdir $(patsubst %/,%,$(dir $(shell grep -l '^\[fanout\]' cells/*/*.toml)))))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells views publish signoff report test clean
+.PHONY: setup cells views extracted bench publish signoff report test clean
 
 setup: $(VENV)/.installed
 
@@ -20,6 +21,16 @@ cells: setup
 
 views: cells
 
+extracted: cells
+	signoff extract signoff/trpass.toml $(CELLS)
+
+# write margin and the fan-out search of every ratioed cell, on its extracted netlist
+bench: setup extracted
+	for cell in $(RATIOED); do \
+		$(VENV)/bin/python benches/write_margin/run.py structure levels margin fanout \
+			--cell $$cell --netlist build/extracted/$$cell.spice || exit 1; \
+	done
+
 # copy the built views over the committed ones
 publish: views
 	cp build/lef/*.lef lef/
@@ -27,10 +38,10 @@ publish: views
 signoff: views
 	signoff run signoff/trpass.toml
 
-report: signoff
+report: signoff bench
 
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted
+	rm -rf build/gds build/lef build/signoff build/extracted build/bench

@@ -69,7 +69,7 @@ First review
      - The write-margin bench missed the worst corner (mos_sf) and the real driver, so a latch that passes the bench fails in a block.
      - high
      - The bench runs at mos_ss and mos_sf, 1.08 V, 125 C and -40 C, with sg13g2_inv_1 drivers and 3 sigma gate offsets on the fighting devices.
-     - The xor2_cpl_1 restorer bench on the schematic and on the extracted netlist (doc/xor2_cpl_1_sizing.md). The signoff spec row of each ratioed cell is open until Central adders.
+     - The write-margin bench on xor2_cpl_1, on the schematic and on the extracted netlist ("xor2_cpl_1 sizing", section Write margin). signoff's spec rows for xor2_cpl_1 at slow and sf, 125 C and -40 C, run in CI. The rows of fa_srpl_1 and the DCVSPG cells are open until they are drawn.
    * - 12
      - Every placement class lies on one 0.06 um lattice, so a LEF pin moved by a multiple of it keeps its least access count.
      - medium
@@ -128,8 +128,8 @@ The second review worked five cases from the plan and the specification without 
    * - S1
      - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
      - high
-     - The write-margin bench runs with one driver on N cells. For xor2_cpl_1 the largest N that flips within 10 ns at every write-margin corner is 22 on the schematic and 20 on the extracted netlist, with 3 sigma on every copy (``run.py fanout``, doc/xor2_cpl_1_sizing.md). The limit goes into Liberty with the characterisation, and fa_srpl_1 gets the same bench with its own outputs as drivers.
-     - The fan-out run of benches/xor2_cpl_1 for xor2_cpl_1 (done). The Liberty limit and its block check are open until Characterisation and Routing, and the SRPL bench until Central adders.
+     - The write-margin bench runs with one driver on N cells, with 3 sigma on every copy. The limit is stated once, in the cell's description, and goes into Liberty with the characterisation. fa_srpl_1 gets the same bench with its own outputs as drivers. Row W4 below replaced the 10 ns window of the first search with a bound on delay.
+     - The fan-out search of the write-margin bench ("xor2_cpl_1 sizing", section Fan-out on one driver). The Liberty limit and its block check are open until Characterisation and Routing, and the SRPL bench until Central adders.
    * - S2
      - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.
      - high
@@ -150,3 +150,48 @@ The second review worked five cases from the plan and the specification without 
      - medium
      - A pass-fed pin's ``internal_power`` holds only the energy that its driver delivers, the energy from the cell's own supply stays in the output arc, and the sum is checked against one full transition. This replaces the split of review row 13.
      - Open until Characterisation (xor2_cpl_1's A and A_N fight its restorers too).
+
+Review of the write-margin bench
+--------------------------------
+
+A later review ran the write-margin bench of xor2_cpl_1 on copies of the first release. It reproduced the sizing note's static margins at sf_hot and slow on the schematic and on the extracted netlist, and found the cases below. The design was changed at that review (sections Circuit notes and Characterisation), and the bench now serves every ratioed cell from one folder, benches/write_margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A copy of the CDL with both restorers deleted passed the structure and levels parts with exit status 0 and "full rail: yes", while N_X settled at 0.914 V (slow) and 0.835 V (cold). Only the pass gates were judged.
+     - high
+     - The structure part fails a pass node with no pMOS holder. The levels part judges every pass node and pass gate within 1 % of its rail and every output within 10 %, in every input vector.
+     - ``test_no_restorer_fails_structure`` and ``test_no_restorer_fails_levels`` on tests/cases/write_margin/no_restorer.cdl, and ``test_node_without_pmos_holder_fails_structure``. Closed.
+   * - W2
+     - A flipped write whose ``tpin`` or ``trestore`` did not measure was kept as flipped and left out of the worst, so the slow row read 60 ps and 300 ps instead of 90 ps and 400 ps. A test asserted that behaviour.
+     - high
+     - A write that flips with any of its times missing raises, and the run fails. A missing level still counts as no flip.
+     - ``test_judge_missing_time_of_flip_fails``, ``test_margin_missing_time_fails`` and ``test_margin_missing_time_stops_main`` on canned logs in tests/cases/write_margin/. Closed.
+   * - W3
+     - The bench exited 0 when no fan-out count flipped and when the chosen restorer failed the sweep. Its transient margin column always equalled Vm, because the fought node reaches the driver's low level in every write, so it gated nothing.
+     - medium
+     - Every part sets the exit status. The column is replaced by the write time from the driver's input to Vm against the kit's max_transition at the slow corner (2.507 ns).
+     - ``test_fanout_search_status``, ``test_sweep_status`` and ``test_margin_write_bound``, each with a case just inside and just past its limit. Closed.
+   * - W4
+     - A fan-out limit set by a 10 ns window allowed 20 cells with an 8.5 ns write that STA never sees, and a bound at the kit's max_transition alone would still leave STA several times too fast.
+     - high
+     - The limit is set by delay (Characterisation). The bench's fan-out search reports, for each count, whether every write flips and the transistor-level time from the driver's input to Vm and to the output at each corner, with the driver's slew and the net's pins stated. Until characterisation compares it with STA, xor2_cpl_1 states an interim limit, the largest count whose write passes Vm within 2.507 ns. The write time was compared once with a calculation from the DC currents of the driver and the held-on restorers charging the measured pin capacitance.
+     - The fan-out search in ``make bench`` ("xor2_cpl_1 sizing", section Fan-out on one driver) and ``test_write_time_by_currents.py``. The comparison with STA is open until Characterisation (trpass:liberty).
+   * - W5
+     - The bench drove the pass sources only from inv_1, but in a ripple adder the carry input of a stage is the output of the stage before.
+     - high
+     - The fan-out search also runs with a copy of the cell driving the pass-fed pair from its first output pair. xor2_cpl_1 was run once this way. fa_srpl_1's pending row names its own outputs and an 8-stage propagate chain, and the coupled cells' rows name the balance limit K.
+     - The run with ``--fanout-driver cell`` ("xor2_cpl_1 sizing", section Fan-out on one driver). Open for fa_srpl_1 and the DCVSPG cells until they are drawn.
+   * - W6
+     - signoff did not run the write-margin bench, so no sign-off item held a ratioed cell to its margin.
+     - high
+     - A ``[[bench]]`` of the bench on signoff's extracted netlist, with ``[[spec]]`` rows for the static margin, the flip at the stated fan-out and its write time. They run at slow and at the project's own sf corner, at 125 C and -40 C.
+     - signoff's spec check in ``.ci/run``. Closed for xor2_cpl_1.

@@ -24,11 +24,32 @@ class Cell:
     function: dict
     legal: str = ""
     notes: dict = field(default_factory=dict)
+    fanout: dict = field(default_factory=dict)
     folder: Path = None
 
     @property
     def ports(self):
         return [*self.inputs, *self.outputs, *SUPPLIES]
+
+    @property
+    def rail_pairs(self):
+        """(true, complement) input pairs, such as (A, A_N); a single-rail input pairs with None."""
+        pins = [pin for pin in self.inputs if not pin.endswith("_N") or pin[:-2] not in self.inputs]
+        return [(pin, f"{pin}_N" if f"{pin}_N" in self.inputs else None) for pin in pins]
+
+    @property
+    def output_pairs(self):
+        pins = [pin for pin in self.outputs if not pin.endswith("_N") or pin[:-2] not in self.outputs]
+        return [(pin, f"{pin}_N" if f"{pin}_N" in self.outputs else None) for pin in pins]
+
+    def pin_levels(self, levels):
+        """Every input pin's level from the levels of the true pins."""
+        found = {}
+        for pin, complement in self.rail_pairs:
+            found[pin] = levels[pin]
+            if complement:
+                found[complement] = 1 - levels[pin]
+        return found
 
     @property
     def schematic(self):
@@ -83,5 +104,6 @@ def load(name, root=ROOT):
         function=dict(data["function"]),
         legal=data.get("legal", ""),
         notes=dict(data.get("notes", {})),
+        fanout=dict(data.get("fanout", {})),
         folder=folder,
     )

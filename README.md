@@ -18,11 +18,11 @@ The EDA tools are the ones on the machine: KLayout, Magic, netgen, ngspice 45, O
 On a fresh machine:
 
 ```
-make report    # builds every cell and view, then runs signoff
+make report    # builds every cell and view, runs signoff and the write-margin benches
 make test      # the project's own tests (pytest)
 ```
 
-`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, numpy and pytest from PyPI. `make publish` copies the built LEF over the committed copies.
+`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, numpy and pytest from PyPI. `make publish` copies the built LEF over the committed copies. `make bench` extracts every cell and runs the write-margin bench of each ratioed cell (one with a `[fanout]` table in its description), with the fan-out search, on its extracted netlist.
 
 ## Command line
 
@@ -36,4 +36,8 @@ make test      # the project's own tests (pytest)
 ## Documents
 
 - doc/design_review.rst holds the findings of the design reviews and the test or run that covers each.
-- doc/xor2_cpl_1_sizing.md gives the write-margin bench that sized xor2_cpl_1.
+- doc/xor2_cpl_1_sizing.md gives the sizes of xor2_cpl_1 and the write-margin bench figures behind them.
+
+## Benches
+
+The write-margin bench (benches/write_margin) serves every ratioed cell: a restorer, latch or cross-coupled load on a pass node that the pass path must overpower. It reads the pins, rail pairs and function from the cell's description and the pass network from its CDL, drives every pin through `sg13g2_inv_1`, and applies 3 sigma gate offsets to the devices that fight. signoff runs it on the extracted netlist as a `[[bench]]` with `[[spec]]` rows at the slow corner and at the project's own sf corner, at 125 C and -40 C.

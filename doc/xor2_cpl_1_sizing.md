@@ -6,7 +6,7 @@ The schematic is cells/xor2_cpl_1/xor2_cpl_1.cdl, with the port order `A A_N B B
 
 ## Devices
 
-Every device is `sg13_lv_nmos` or `sg13_lv_pmos` with one finger, nMOS bodies on VSS and pMOS bodies on VDD.
+Every device is `sg13_lv_nmos` or `sg13_lv_pmos` with one finger in the schematic, nMOS bodies on VSS and pMOS bodies on VDD.
 
 | device | role | drain | gate | source | W (um) | L (um) |
 |---|---|---|---|---|---|---|
@@ -21,15 +21,15 @@ Every device is `sg13_lv_nmos` or `sg13_lv_pmos` with one finger, nMOS bodies on
 | MN5 | output inverter | X_N | N_XN | VSS | 0.74 | 0.13 |
 | MP3 | output inverter | X_N | N_XN | VDD | 1.12 | 0.13 |
 
-We chose the sizes as follows.
+Only the restorer width comes from the write-margin bench. The other sizes were taken from the kit.
 
 - The pass devices match the 0.74 um pull-down of the `sg13g2_inv_1` that drives a pass source, so the write path is two equal devices in series.
-- The restorers are 0.20 um at the minimum length. The sweep below shows that 0.15 um gains only 9 mV of static margin and restores no faster, while 0.30 um restores 50 ps sooner but gives up 80 mV of margin and would feed more fight current into a shared driver. We kept clear of the 0.15 um minimum, which is also the edge of the model's width range. A longer restorer was not needed.
-- The output inverters copy `sg13g2_inv_1` (0.74 um and 1.12 um), so X and X_N drive like the kit's smallest inverter. Every width is within the template's 1.10 um nMOS and 1.36 um pMOS finger limits.
+- The output inverters copy `sg13g2_inv_1` (0.74 um and 1.12 um), so X and X_N drive like the kit's smallest inverter. The layout draws each 1.12 um pMOS as two fingers of 0.56 um, because the template's device bands allow single fingers of at most 0.96 um nMOS and 1.24 um pMOS.
+- The restorers are 0.20 um at the minimum length. The sweep below shows that 0.15 um gains almost no static margin, while 0.30 um restores sooner but gives up about 80 mV of margin and feeds more fight current into a shared driver. We kept clear of the 0.15 um minimum, which is also the edge of the model's width range.
 
 ## Bench
 
-The bench is in benches/xor2_cpl_1/. Four plain ngspice decks (vm.sp, levels.sp, fight.sp and write.sp) share drivers.spice, and run.py writes the corner, cell and case includes into each run folder, copies the kit's .spiceinit beside the deck and runs ngspice with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2` and `set num_threads=1`. The cell netlist is generated from the CDL, so the bench always simulates the committed schematic.
+The write-margin bench is benches/write_margin, one bench for every ratioed cell. It reads the pins, rail pairs and function from the cell's description and the pass network from its CDL, and finds the pass devices, the pass nodes, their restorers and the output inverters by their connections. Four plain ngspice decks (vm.sp, levels.sp, fight.sp and write.sp) include the netlists that run.py writes into each run folder, beside a copy of the kit's .spiceinit, and every run has `set num_threads=1`.
 
 | corner | models | VDD | temperature |
 |---|---|---|---|
@@ -38,157 +38,165 @@ The bench is in benches/xor2_cpl_1/. Four plain ngspice decks (vm.sp, levels.sp,
 | sf_hot | mos_sf | 1.08 V | 125 C |
 | sf_cold | mos_sf | 1.08 V | -40 C |
 
-- Every input pin is driven by a `sg13g2_inv_1` from an ideal 100 ps ramp. We run two driver arrangements. In `chain` the complement rails are made from the true rails by a further inv_1, as at a block input, so A_N lags A and B_N lags B. In `pair` both rails of a pair come from their own inv_1 at the same time, as from the output pair of a previous dual-rail cell.
+- Every input pin is driven by a `sg13g2_inv_1` from an ideal 100 ps ramp. In the `chain` arrangement the complement rails are made from the true rails by a further inv_1, as at a block input, so A_N lags A. In the `pair` arrangement both rails of a pair come from their own inv_1 at the same time, as from the output pair of a previous dual-rail cell.
 - Each output drives two `sg13g2_inv_1` inputs.
-- We simulate every single-input change, four of A and four of B. Each of them pulls one internal node from a restored high to low through one pass device. run.py finds the fought node, its pass device, the pass source and the restorer by switch-level evaluation of the CDL.
+- Every single-input change is simulated, four of A and four of B. Each pulls one internal node from a restored high to low through one pass device. The fought node, its pass device, the pass source and the restorer come from a switch-level evaluation of the CDL.
 - The switching level Vm is the point where the output inverter's input equals its output, from a DC sweep at each corner.
 
 ### Mismatch offsets
 
-Mismatch is applied as a series DC source in the gate of each device that fights. The pass device gets -3 sigma (weaker), the restorer on the fought node gets -3 sigma (a lower gate, so stronger), and the inv_1 driving the falling pass source gets -3 sigma on its pull-down only. For this we use a copy of the kit's inv_1 with its two device lines unchanged and the offset source added in the nMOS gate.
+Mismatch is applied as a series DC source in the gate of each device that fights. The pass device gets -3 sigma (weaker) and the restorer on the fought node gets -3 sigma (a lower gate, so stronger). The inv_1 that pulls the pass source low gets 3 sigma on its pull-down, and the inv_1 on the other rail of the same pair gets 3 sigma on its pull-up, both in the weaker direction, because at a large fan-out the write completes only as that rail turns the restorers off. For this we use a copy of the kit's inv_1 with its two device lines unchanged and an offset source in each gate.
 
-The kit's mismatch model (sg13g2_moslv_mod_mismatch.lib) gives each device `delvto = agauss(0, delvto_mm / sqrt(m*l*w*1e12), 1)`, with `sg13g2_lv_nmos_delvto_mm = 0.0039` and `sg13g2_lv_pmos_delvto_mm = 0.0022` from sg13g2_moslv_mismatch.lib, whose comment states that the values are one sigma. With W and L in um this is sigma(Vth) = delvto_mm / sqrt(m W L), a Pelgrom coefficient of 3.9 mV um for nMOS and 2.2 mV um for pMOS. sg13g2_moslv_stat.lib holds only the global process spread, which the corners already cover.
+The kit's mismatch model (sg13g2_moslv_mod_mismatch.lib) gives each device `delvto = agauss(0, delvto_mm / sqrt(m*l*w*1e12), 1)`, with `sg13g2_lv_nmos_delvto_mm = 0.0039` and `sg13g2_lv_pmos_delvto_mm = 0.0022` from sg13g2_moslv_mismatch.lib, whose comment states that the values are one sigma. With W and L in um this is sigma(Vth) = delvto_mm / sqrt(m W L).
 
 | device | W / L (um) | sigma Vth (mV) | offset (mV) |
 |---|---|---|---|
 | pass nMOS | 0.74 / 0.13 | 12.57 | -37.7 |
 | restorer pMOS | 0.20 / 0.13 | 13.64 | -40.9 |
 | inv_1 pull-down | 0.74 / 0.13 | 12.57 | -37.7 |
+| inv_1 pull-up | 1.12 / 0.13 | 5.77 | +17.3 |
 
-In the width sweep the restorer offset follows the swept width. We did not apply the model's mobility mismatch (`factuo`, 1.6 % for the pass device and 2.0 % for the restorer at one sigma) or its 4 nm and 2 nm width and length mismatch.
+In the width sweep the restorer offset follows the swept width. We did not apply the model's mobility mismatch or its width and length mismatch.
 
 ## Pass gates and pass nodes
 
-The pass gates are B and B_N, which are input pins. N_X and N_XN are the only nMOS-only pass nodes, and each drives only an output inverter and the other node's restorer.
-
-| pass node | channel connections | gate loads |
-|---|---|---|
-| N_X | MN0, MN1, MP0 | MN4 and MP2 (output inverter to X), MP1 (restorer of N_XN) |
-| N_XN | MN2, MN3, MP1 | MN5 and MP3 (output inverter to X_N), MP0 (restorer of N_X) |
-
-levels.sp takes the operating point of each of the four input vectors through the inv_1 drivers (chain arrangement) with the output loads in place. The table gives the lowest and highest level of each net over the four vectors. The pass gates swing rail to rail at every corner, and the restored pass nodes reach VDD once settled. X equals A xor B and X_N its complement in all 16 cases.
-
-| net | role | slow (V) | cold (V) | sf_hot (V) | sf_cold (V) |
-|---|---|---|---|---|---|
-| B | pass gate | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-| B_N | pass gate | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-| A | pass source | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-| A_N | pass source | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-| N_X | pass node | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-| N_XN | pass node | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 | 0.0000 / 1.0800 |
-
-The largest deviation from a rail in the logs is 13.5 uV (a low pass node at sf_hot).
+The pass gates are B and B_N, which are input pins. N_X and N_XN are the only pass nodes, and each drives only an output inverter and the other node's restorer. levels.sp takes the operating point of each of the four input vectors through the inv_1 drivers (chain arrangement) with the output loads in place. At every corner the pass gates and both pass nodes settle within 1 % of their rail and X and X_N within 10 %, as the function says. The lowest and highest levels read 0.0000 V and 1.0800 V for every one of these nets.
 
 ## Write margin
 
 We give two figures for each corner.
 
 - The static margin is Vm less the DC level of the fought node when its restorer is held fully on (fight.sp ties the restorer's gate to VSS through its offset source). The other node then gives no help, so this is the worse bound, and it must be positive.
-- The transient write (write.sp) must pull the fought node below Vm and leave X and X_N within 10 % of their new rails within 10 ns of the input edge. Its margin is Vm less the lowest level the node reaches. Both driver arrangements are run and the worse is kept.
+- The transient write (write.sp) must pull the fought node below Vm and leave X and X_N within 10 % of their new rails within 10 ns of the input edge, and the time from the driver's input at 50 % to the fought node at Vm must stay within the kit's max_transition of 2.507 ns (`default_max_transition` of the kit's slow library). Both driver arrangements are run and the worse is kept.
 
-Results with 0.20 um restorers and the 3 sigma offsets:
+Results on the schematic with 0.20 um restorers and the 3 sigma offsets:
 
-| corner | Vm (V) | static fight level (V) | static margin (V) | transient margin (V) | all 16 writes flip | worst delay to Vm (ps) | worst restore to 0.9 VDD (ps) |
+| corner | Vm (V) | static fight level (V) | static margin (V) | all 16 writes flip | worst write, driver input to Vm (ps) | worst delay, pin to Vm (ps) | worst restore to 0.9 VDD (ps) |
 |---|---|---|---|---|---|---|---|
-| slow | 0.545 | 0.100 | +0.445 | +0.545 | yes | 67 | 340 |
-| cold | 0.542 | 0.091 | +0.451 | +0.542 | yes | 70 | 324 |
-| sf_hot | 0.581 | 0.154 | +0.427 | +0.581 | yes | 57 | 247 |
-| sf_cold | 0.579 | 0.145 | +0.433 | +0.579 | yes | 58 | 238 |
+| slow | 0.545 | 0.100 | +0.445 | yes | 178 | 67 | 340 |
+| cold | 0.542 | 0.091 | +0.451 | yes | 181 | 70 | 324 |
+| sf_hot | 0.581 | 0.154 | +0.427 | yes | 142 | 57 | 247 |
+| sf_cold | 0.579 | 0.145 | +0.433 | yes | 145 | 58 | 238 |
 
-The delay runs from the pin that starts the write (the falling pass source, or the rising gate of the pass device) crossing VDD/2 to the fought node crossing Vm. The restore time runs from the same point to the other node reaching 0.9 VDD. sf_hot gives the least static margin. Without the offsets (`--sigmas 0`) the static fight level at sf_hot is 0.125 V, so the offsets cost 29 mV there, and the worst delay to Vm falls from 70 ps to 60 ps.
-
-In every transient write the fought node falls to the driver's low level, so the transient margin is Vm itself. The write is easy because the other node rises through its own pass device to about VDD less an nMOS threshold, which starves the fought restorer of gate drive before MP1 takes over. The static margin is the figure that moves with the sizes.
+The pin delay runs from the pin that starts the write (the falling pass source, or the rising gate of the pass device) crossing VDD/2 to the fought node crossing Vm. The restore time runs from the same point to the other node reaching 0.9 VDD. sf_hot gives the least static margin. In every write the fought node falls to the driver's low level, because the other node rises through its own pass device to about VDD less an nMOS threshold and starves the fought restorer of gate drive. The static margin is the figure that moves with the sizes.
 
 ## Restorer width sweep
 
-Both restorers were swept together, with their offset recomputed for each width. Every other device keeps its size.
+Both restorers were swept together on the schematic, with their offset recomputed for each width. Every other device keeps its size. The delay runs from the pin to the fought node at Vm.
 
-| restorer W (um) | static margin, least over corners (V) | transient write flips everywhere | worst delay to Vm (ps) | worst restore to 0.9 VDD (ps) |
+| restorer W (um) | static margin, least over corners (V) | every write flips | worst delay, pin to Vm (ps) | worst restore to 0.9 VDD (ps) |
 |---|---|---|---|---|
 | 0.15 | +0.436 | yes | 69 | 344 |
 | 0.20 | +0.427 | yes | 70 | 340 |
 | 0.25 | +0.394 | yes | 72 | 305 |
 | 0.30 | +0.347 | yes | 75 | 287 |
 | 0.40 | +0.206 | yes | 82 | 262 |
-| 0.50 | -0.031 | yes | 89 | 245 |
-| 0.75 | -0.256 | yes | 108 | 234 |
-| 1.00 | -0.330 | yes | 126 | 241 |
-| 1.50 | -0.404 | yes | 167 | 275 |
+| 0.50 | -0.031 | yes | 90 | 246 |
+| 0.75 | -0.256 | yes | 108 | 235 |
+| 1.00 | -0.330 | yes | 127 | 242 |
+| 1.50 | -0.404 | yes | 167 | 276 |
 | 2.00 | -0.440 | yes | 223 | 323 |
 | 3.00 | -0.474 | yes | 382 | 488 |
-| 4.00 | -0.491 | yes | 609 | 718 |
-| 6.00 | -0.507 | yes | 1305 | 1419 |
-| 10.00 | -0.519 | yes | 3980 | 4101 |
-| 20.00 | -0.527 | yes | 6670 | 6923 |
-| 40.00 | -0.529 | yes | 4607 | 5035 |
+| 4.00 | -0.491 | yes | 610 | 719 |
+| 6.00 | -0.507 | yes | 1306 | 1420 |
+| 10.00 | -0.519 | yes | 3981 | 4102 |
+| 20.00 | -0.527 | yes | 6672 | 6925 |
+| 40.00 | -0.529 | yes | 4609 | 5037 |
 
-A bisection on the 10 nm grid puts the largest restorer whose static fight level stays below Vm at every corner at 0.48 um, which is 2.4 times the chosen 0.20 um. The transient write flipped at every width we tried, up to 40 um, so the flip alone sets no limit within reach. A wide restorer costs delay instead, and the worst delay passes 1 ns at about 5 um. The rows above 1.36 um are single fingers wider than the template allows and stand only for the trend.
-
-## Fan-out on one driver
-
-One inv_1 drives the A pin of N cells and one drives their A_N pin, with B high in every cell, so every cell's restorer fights the same driver. We write A falling (N_X fought through MN0) and A rising (N_XN fought through MN2), in both driver arrangements, at every corner. The watched cell carries the 3 sigma offsets of its own fight, and so does the driver's pull-down. The copies were run three ways.
-
-| copies | largest N that flips at every corner |
-|---|---|
-| with the watched cell's offsets (pass device weaker, restorer stronger) | 31 |
-| without offsets | 28 |
-| with the pass device and the restorer both stronger | 22 |
-
-A copy with a weaker pass device feeds less restorer current into the shared pin, so the watched cell's offsets are not the worst case for the copies. The worst for the driver is a copy whose pass device and restorer are both stronger, and that case gives N = 22. This puts 3 sigma on every copy at once, which is pessimistic for 21 independent cells.
-
-Worst time from the driver's input edge to the fought node at Vm, in ps, copies in the worst mode:
-
-| cells | slow chain | slow pair | cold chain | cold pair | sf_hot chain | sf_hot pair | sf_cold chain | sf_cold pair |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 174 | 94 | 176 | 98 | 139 | 86 | 142 | 89 |
-| 2 | 247 | 132 | 248 | 137 | 198 | 120 | 201 | 126 |
-| 4 | 402 | 218 | 398 | 225 | 328 | 202 | 329 | 210 |
-| 8 | 1004 | 407 | 1002 | 411 | 860 | 391 | 840 | 401 |
-| 16 | 4199 | 837 | 3689 | 813 | 3052 | 857 | 2559 | 841 |
-| 22 | 8889 | 1199 | 6795 | 1137 | 5888 | 1256 | 4307 | 1203 |
-| 23 | no flip | 1262 | 7401 | 1193 | 6499 | 1326 | 4634 | 1267 |
-
-The limit comes from the slow corner in the chain arrangement. There the restorer currents hold A close to the switching level of the inv_1 that makes A_N, so A_N and the other nodes rise slowly and the flip completes only after several nanoseconds. At 23 cells the fought node is still falling at the end of the window (0.567 V against a Vm of 0.545 V), and with a 100 ns window the same case flips 10.0 ns after the driver's input edge. N = 22 is therefore the largest fan-out that flips within the 10 ns window at every corner. Beyond it the write is late rather than lost. The delay is already 1 ns at N = 8, so a Liberty limit that also bounds the delay will be lower.
+A bisection on the 10 nm grid puts the largest restorer whose static margin stays positive at every corner at 0.48 um, 2.4 times the chosen 0.20 um. The transient write flipped at every width we tried, up to 40 um, so the flip alone sets no limit within reach. A wide restorer costs delay instead, and the worst delay passes 1 ns at about 5 um. The rows above 1.24 um are single fingers wider than the template allows and stand only for the trend.
 
 ## Extracted netlist
 
-run.py takes the netlist that `signoff extract` writes in place of the CDL with `--netlist build/extracted/xor2_cpl_1.spice`. Each extracted device is matched to its schematic device by its kind, gate net and channel nets, and gets the same gate offset source, so the fights are the same as above. The output inverter that sets Vm stays the schematic one. The netlist has the wire resistance and capacitance of the 13-site layout (parasitics = "rc").
+The bench takes the netlist that `signoff extract` writes in place of the CDL (`--netlist build/extracted/xor2_cpl_1.spice`). Each extracted device is matched to its schematic device by its kind, gate net and channel nets, and gets the same gate offset source. The output inverter that sets Vm stays the schematic one. The netlist has the wire resistance and capacitance of the 13-site layout (parasitics = "rc").
 
-| corner | static fight level (V) | static margin (V) | all 16 transient writes flip | worst delay to Vm (ps) | worst restore to 0.9 VDD (ps) |
-|---|---|---|---|---|---|
-| slow | 0.101 | +0.444 | yes | 88 | 424 |
-| cold | 0.092 | +0.450 | yes | 92 | 411 |
-| sf_hot | 0.155 | +0.426 | yes | 72 | 318 |
-| sf_cold | 0.147 | +0.432 | yes | 75 | 295 |
+| corner | static fight level (V) | static margin (V) | all 16 writes flip | worst write, driver input to Vm (ps) | worst delay, pin to Vm (ps) | worst restore to 0.9 VDD (ps) |
+|---|---|---|---|---|---|---|
+| slow | 0.101 | +0.444 | yes | 196 | 88 | 424 |
+| cold | 0.092 | +0.450 | yes | 199 | 92 | 411 |
+| sf_hot | 0.155 | +0.426 | yes | 156 | 72 | 318 |
+| sf_cold | 0.147 | +0.432 | yes | 160 | 75 | 295 |
 
-The static margin moves by 1 mV against the schematic. The write is 20 to 30 % slower with the wiring parasitics. The pass gates again swing rail to rail and X is A xor B at every corner.
+The static margin moves by 1 mV against the schematic. The write is 20 to 30 % slower with the wiring parasitics.
 
-The fan-out falls to 20. With 22 copies every corner but slow flips in every copy mode, and at slow the worst mode (copies with both devices stronger, chain arrangement) flips at 20 cells after 8.5 ns and not at 21 within the 10 ns window.
+## Fan-out on one driver
 
-| cells, slow, worst copy mode | chain (ps) | pair (ps) |
+One inv_1 drives the A pin of N cells and one drives their A_N pin, with B high in every cell, so every cell's restorer fights the same driver. The search writes A falling (N_X fought through MN0) and A rising (N_XN fought through MN2), in both driver arrangements, at every corner, on the extracted netlist. The watched cell carries the 3 sigma offsets of its own fight, and every copy has its pass device and its restorer both 3 sigma stronger. Of the three copy modes that the first search tried on the schematic (this one, the watched cell's offsets, and none), this one gave the lowest limit. This puts 3 sigma on every copy at once, which is pessimistic for independent cells.
+
+Each entry gives whether every write flips, the worst time from the driver's input at 50 % to the fought node at Vm, and the worst time from the same point to the output (X or X_N) at 50 %. The driver's input is an ideal 100 ps ramp (60 ps from 20 % to 80 %). The net holds the inv_1's output and N pins, and in the chain arrangement also the input of the inv_1 that makes A_N. A time marked late is past the kit's max_transition of 2.507 ns.
+
+| cells | slow | cold | sf_hot | sf_cold |
+|---|---|---|---|---|
+| 1 | yes / 196 / 380 | yes / 199 / 419 | yes / 156 / 299 | yes / 160 / 325 |
+| 2 | yes / 290 / 482 | yes / 292 / 529 | yes / 230 / 381 | yes / 234 / 414 |
+| 4 | yes / 487 / 715 | yes / 486 / 759 | yes / 393 / 582 | yes / 402 / 619 |
+| 8 | yes / 1398 / 1721 | yes / 1443 / 1795 | yes / 1125 / 1327 | yes / 1118 / 1358 |
+| 10 | yes / 2180 / 2515 | yes / 2199 / 2571 | yes / 1662 / 1863 | yes / 1597 / 1847 |
+| 11 | yes / 2649 late / 2989 | yes / 2640 late / 3022 | yes / 1973 / 2172 | yes / 1863 / 2117 |
+| 16 | yes / 5940 late / 6299 | yes / 5471 late / 5896 | yes / 4021 late / 4206 | yes / 3439 late / 3713 |
+
+The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count whose write passes Vm within 2.507 ns at every corner is 10. That is the interim fan-out limit that the cell's description states and that signoff's spec rows check. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that the time to the output at 10 cells is already 2.5 ns at slow, so the limit by delay will be lower.
+
+### The cell's own output as the driver
+
+In a ripple adder the pass sources of a stage are driven by the outputs of the stage before, so the bench can also drive the written pair from a copy of the cell (`--fanout-driver cell`). The driving copy runs without offsets, and its X and X_N drive A and A_N of N cells. Its changing input comes from an inv_1 on an ideal 100 ps ramp, and the times run from that input at 50 %. The copies and their offsets are as above.
+
+| cells | slow | cold | sf_hot | sf_cold |
+|---|---|---|---|---|
+| 1 | yes / 359 / 583 | yes / 391 / 647 | yes / 282 / 458 | yes / 300 / 493 |
+| 2 | yes / 418 / 652 | yes / 448 / 718 | yes / 330 / 516 | yes / 348 / 554 |
+| 4 | yes / 520 / 772 | yes / 550 / 845 | yes / 424 / 622 | yes / 442 / 669 |
+| 8 | yes / 721 / 999 | yes / 747 / 1087 | yes / 625 / 832 | yes / 644 / 901 |
+| 10 | yes / 828 / 1114 | yes / 848 / 1208 | yes / 736 / 942 | yes / 753 / 1020 |
+| 16 | yes / 1180 / 1470 | yes / 1170 / 1582 | yes / 1114 / 1299 | yes / 1102 / 1394 |
+| 32 | yes / 2303 / 2655 | yes / 2155 / 2680 | yes / 2367 / 2592 | yes / 2226 / 2552 |
+
+Both rails of the pair now switch together, as in the pair arrangement, so the restorers turn off early and the write stays within the bound up to 32 cells. The output inverter of xor2_cpl_1 matches inv_1, so its own output is not the binding driver. The times include the driving copy's own delay, which is why one cell takes 359 ps at slow here against 196 ps from inv_1. fa_srpl_1, whose outputs are held only by its latch, gets the same search.
+
+### A second calculation of the write time
+
+`test_write_time_by_currents.py` compares the bench's time with an estimate from DC currents, at 3 cells in the chain arrangement at slow, on the schematic. The A net falls under the pull-down current of the driver's inv_1 less the current that each held-on restorer sends through its pass device into A, both from DC sweeps with the bench's offsets. The net's capacitance is the charge over swing of each piece on it from 1.08 V down to 0.288 V, the level of A at which the watched N_X reaches Vm (0.545 V).
+
+| piece | charge (fC) | capacitance (fF) |
 |---|---|---|
-| 16 | 5180 | 1100 |
-| 20 | 8541 | 1405 |
-| 21 | no flip | 1482 |
+| watched cell's A pin | 2.19 | 2.76 |
+| each copy's A pin (its X flips in the window) | 4.49 | 5.67 |
+| the driver's output | 1.31 | 1.66 |
+| the input of the inv_1 that makes A_N | 2.01 | 2.53 |
+| the net at 3 cells | | 18.3 |
+
+At 0.288 V the driver gives 102.5 uA and the three restorers take 74.7 uA of it. The integral of C dV / I from 1.08 V to 0.288 V gives 151 ps, and the driver's delay to its first pull-down current adds 39 ps, so the estimate is 190 ps against the bench's 243 ps, a ratio of 1.28. The test requires a ratio within a factor of 1.41 either way, so a factor of 2, or the time of the rising write in place of the falling one (a ratio of 1.70), fails it.
+
+The agreement is partly a cancellation. The estimate leaves out the lag of N_X behind A, which slows the bench, and the rise of A_N, which speeds it up. With A_N held at 0 V the bench takes 336 ps, a ratio of 1.77. From about 5 cells the held-on restorers out-pull the driver before A reaches the end level (at 0.42 V for 8 cells), so the estimate has no finite answer, and the simulated write completes only as the inv_1 on A_N turns the restorers off. The test at 8 cells stays in as an expected failure and is listed on the pending list.
+
+## In signoff
+
+signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would.
 
 ## Commands and run folders
 
-Every command runs from the repository root. run.py reuses a run folder whose inputs and log are unchanged, and `--fresh` runs every deck again. Each command also writes its tables to build/bench/xor2_cpl_1/report_PARTS.md (report_all.md for the whole run). The whole run with `--fresh` took 21 minutes on 8 cores, nearly all of it in the fan-out search.
+Every command runs from the repository root, and each writes its tables and its run time to build/bench/write_margin/xor2_cpl_1/VARIANT/report_PARTS.md. run.py reuses a run folder whose inputs and log are unchanged, and `--fresh` runs every deck again. `make bench` runs the first line of the table below together with the fan-out search on the extracted netlist.
 
-| figures | command | run folders under build/bench/xor2_cpl_1/CORNER/ |
-|---|---|---|
-| pass devices and pass nodes | `python3 benches/xor2_cpl_1/run.py structure` | none (reads the CDL) |
-| gate levels | `python3 benches/xor2_cpl_1/run.py levels` | `levels_aAbB/` |
-| Vm, static and transient margin | `python3 benches/xor2_cpl_1/run.py margin` | `vm/`, `fight_CASE/`, `write_CASE_chain/`, `write_CASE_pair/` |
-| restorer sweep and limit | `python3 benches/xor2_cpl_1/run.py sweep` | `sweep/wW/` with the same folders inside |
-| fan-out | `python3 benches/xor2_cpl_1/run.py fanout` | `fanout/MODE/write_CASE_DRIVERS_nN/` (no `_nN` for one cell) |
-| everything above | `python3 benches/xor2_cpl_1/run.py` | all of the above |
-| static fight without offsets | `python3 benches/xor2_cpl_1/run.py margin --sigmas 0` | `sigma0/` with the margin folders inside |
-| 23 cells in a 100 ns window | `python3 benches/xor2_cpl_1/run.py fanout --window 100 --fanout-counts 23 --corner slow` | `window100/fanout/MODE/` |
+| figures | command |
+|---|---|
+| structure, levels and write margin | `python benches/write_margin/run.py structure levels margin --cell xor2_cpl_1` |
+| the same on the extracted netlist | the same with `--netlist build/extracted/xor2_cpl_1.spice` |
+| restorer sweep and limit | `python benches/write_margin/run.py sweep --cell xor2_cpl_1` |
+| fan-out search on inv_1 | `python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice` |
+| fan-out on the cell's own output | the same with `--fanout-driver cell` |
 
-CASE is `afall_b1`, `arise_b1`, `afall_b0`, `arise_b0`, `brise_a0`, `bfall_a0`, `brise_a1` or `bfall_a1`, named after the input that changes and the level of the other input. MODE is `fight`, `nominal` or `load`, in the order of the fan-out table above.
+The figures above come from these runs on 8 cores, each with `--jobs` workers as given:
+
+| run | time |
+|---|---|
+| structure, levels and margin on the schematic, 6 workers | 0.4 min |
+| the same on the extracted netlist, 6 workers | 0.5 min |
+| restorer sweep with `--fresh`, 7 workers | 5.9 min |
+| fan-out search on inv_1, extracted, 6 workers | 6.4 min |
+| fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 5 workers | 1.5 min, with every count but 10 read from the run folders of an earlier search that was stopped at 64 cells |
+
+The inv_1 search ended with exit status 1, because the description then stated 11 and the search found 10 once the complement inverter carried its offset. The description now states 10.
 
 ## Open points
 
 - The offsets cover threshold mismatch only, and Vm is taken without mismatch in the output inverter. Both are small against a static margin of 0.43 V.
-- The fan-out figure (22 on the schematic, 20 on the extracted netlist) depends on the 10 ns window and on putting 3 sigma on every copy. The part that sets the Liberty limit should choose a delay bound and read N from the table above.
+- The fan-out limit is interim. Characterisation replaces it with the limit by delay, the largest count whose transistor-level delay from the driver's input to the output stays within 10 % of STA's for the same net.
