@@ -402,10 +402,10 @@ def test_end_level_outside_the_sweep_fails(node):
 
 # MISSING AND GARBLED MEASURES
 
-# charge_failed_measure.log is the log of charge.sp with the i_copy line replaced by
+# charge_failed_measure.txt is the log of charge.sp with the i_copy line replaced by
 # the two lines ngspice prints for a measure that fails.
 def test_failed_measure_in_log_fails():
-    values = spice.parse_log((DECKS / "charge_failed_measure.log").read_text())
+    values = spice.parse_log((DECKS / "charge_failed_measure.txt").read_text())
     assert "i_copy" not in values and "q_copy" in values
     with pytest.raises(MissingMeasure, match="i_copy"):
         charges(values)
@@ -420,7 +420,7 @@ def test_missing_ramp_measure_fails(name):
 
 
 def test_garbled_measure_fails():
-    text = (DECKS / "charge_failed_measure.log").read_text()
+    text = (DECKS / "charge_failed_measure.txt").read_text()
     with pytest.raises(ValueError):
         spice.parse_log(text.replace("2.95570e-14", "2.95.570e-14"))
     values = spice.parse_log(text.replace("2.95570e-14", "nan"))

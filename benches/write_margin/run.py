@@ -73,7 +73,7 @@ def transitions(cell):
 class Fight:
     """One pass node written against its holder in one case."""
 
-    def __init__(self, cell, network, case, node, direction, devices, source, holder):
+    def __init__(self, cell, case, node, direction, devices, source, holder):
         self.case, self.node, self.direction = case, node, direction
         self.devices, self.source, self.holder = devices, source, holder
         start, end = cell.pin_levels(case.start), cell.pin_levels(case.end)
@@ -103,7 +103,7 @@ def fights(cell, network, cases=None):
     found = []
     for case in cases or transitions(cell):
         for args in network.fights(cell.pin_levels(case.start), cell.pin_levels(case.end)):
-            found.append(Fight(cell, network, case, *args))
+            found.append(Fight(cell, case, *args))
     return found
 
 
@@ -651,7 +651,7 @@ def statics_everywhere(bench, corners, chosen):
 
 
 def sweep(bench_for, corners, widths):
-    rows, all_flip = [], True
+    rows = []
     for width in widths:
         bench = bench_for(width)
         found = fights(bench.cell, bench.network)
@@ -662,7 +662,6 @@ def sweep(bench_for, corners, widths):
         rows.append((f"{width:.2f}", "yes" if statics else "no", f"{min(margins):+.3f}",
                      "yes" if flips else "no",
                      ps(max(delays)) if flips else "-", ps(max(restores)) if flips else "-"))
-        all_flip &= flips
         print(f"  holder {width:.2f} um: static {'pass' if statics else 'fail'}, "
               f"write {'flips' if flips else 'FAILS'}", file=sys.stderr, flush=True)
     return rows
@@ -718,8 +717,9 @@ def fanout_table(bench, corners, counts, modes, copy_mode, bound):
             flips, results = fanout_results(bench, [corner], count, modes, copy_mode)
             if flips:
                 late = max(result["from_edge"] for result in results)
-                output = max(result.get("to_output", 0) for result in results)
-                row.append(f"yes / {ps(late)}{'' if late <= bound else ' (late)'} / {ps(output)}")
+                outputs = [result["to_output"] for result in results if "to_output" in result]
+                row.append(f"yes / {ps(late)}{'' if late <= bound else ' (late)'} / "
+                           f"{ps(max(outputs)) if outputs else '-'}")
             else:
                 row.append("NO / - / -")
         rows.append(row)
