@@ -134,7 +134,7 @@ Each entry gives whether every write flips, the worst time from the driver's inp
 | 11 | yes / 2649 late / 2989 | yes / 2640 late / 3022 | yes / 1973 / 2172 | yes / 1863 / 2117 |
 | 16 | yes / 5940 late / 6299 | yes / 5471 late / 5896 | yes / 4021 late / 4206 | yes / 3439 late / 3713 |
 
-The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count whose write passes Vm within 2.507 ns at every corner is 10. That is the interim fan-out limit that the cell's description states and that signoff's spec rows check. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that the time to the output at 10 cells is already 2.5 ns at slow, so the limit by delay will be lower.
+The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count in the table whose write passes Vm within 2.507 ns at every corner is the interim fan-out limit. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check it. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that at that count the time to the output is already 2.5 ns at slow, so the limit by delay will be lower.
 
 ### The cell's own output as the driver
 
@@ -170,7 +170,7 @@ The agreement is partly a cancellation. The estimate leaves out the lag of N_X b
 
 ## In signoff
 
-signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients of 10 extracted cells. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells.
+signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells.
 
 ## Commands and run folders
 
@@ -194,7 +194,7 @@ The figures above come from these runs on 8 cores, each with `--jobs` workers as
 | fan-out search on inv_1, extracted, 6 workers | 6.4 min |
 | fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 5 workers | 1.5 min, with every count but 10 read from the run folders of an earlier search that was stopped at 64 cells |
 
-The inv_1 search ended with exit status 1, because the description then stated 11 and the search found 10 once the complement inverter carried its offset. The description now states 10.
+The inv_1 search ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit.
 
 ## Open points
 
