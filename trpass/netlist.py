@@ -3,7 +3,8 @@
 import re
 from pathlib import Path
 
-SUPPLIES = ("VDD", "VSS")
+from trpass.cells import SUPPLIES
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 

@@ -231,13 +231,12 @@ def driver_lines(cell, mode, prefix="", skip=()):
         if not complement:
             continue
         other = f"{prefix}{complement.lower()}"
-        if mode == "chain":
-            lines.append(f"XD{other.upper()} {other} {true} vdd 0 sg13g2_inv_1_off "
-                         f"dn={{dn_{other}}} dp={{dp_{other}}}")
-        else:
-            lines.append(ramp(f"V{other.upper()}IN", f"{other}_in", true, False))
-            lines.append(f"XD{other.upper()} {other} {other}_in vdd 0 sg13g2_inv_1_off "
-                         f"dn={{dn_{other}}} dp={{dp_{other}}}")
+        source = true
+        if mode != "chain":
+            source = f"{other}_in"
+            lines.append(ramp(f"V{other.upper()}IN", source, true, False))
+        lines.append(f"XD{other.upper()} {other} {source} vdd 0 sg13g2_inv_1_off "
+                     f"dn={{dn_{other}}} dp={{dp_{other}}}")
     return lines
 
 
@@ -260,7 +259,7 @@ def copy_lines(cell, network, copies, offsets):
     return lines
 
 
-def driving_cell(cell, network, pin, start, end):
+def driving_cell(cell, start, end):
     """A transition of a driving copy of the cell whose first output pair moves as pin does."""
     output = cell.output_pairs[0][0]
     for case in transitions(cell):
@@ -274,14 +273,10 @@ def driving_cell(cell, network, pin, start, end):
 def dut_lines(cell, network, mode, fight=None, copies=0, copy_offsets=None, driver_pin=None):
     """Drivers, the cell as X1 with its loads, copies, probes and measures."""
     lines = ["* DRIVERS"]
-    skip = ()
-    driver_input = None
-    if fight is not None:
-        driver_input = f"{fight.case.pin.lower()}_in"
+    driver_input = f"{fight.case.pin.lower()}_in" if fight is not None else None
     if mode == "cell":
         pin, complement = next(pair for pair in cell.rail_pairs if fight.case.pin in pair)
-        skip = (pin,)
-        lines += driver_lines(cell, "chain", skip=skip)
+        lines += driver_lines(cell, "chain", skip=(pin,))
         output, output_n = cell.output_pairs[0]
         nets = {output: pin.lower()}
         if output_n and complement:
@@ -308,7 +303,6 @@ def dut_lines(cell, network, mode, fight=None, copies=0, copy_offsets=None, driv
 
 def measure_lines(network, fight, driver_input):
     fall = fight.direction == "fall"
-    other_rises = fall
     lines = [
         "* PROBES AND MEASURES",
         f"Bfought fought 0 v='v({probe(network, fight.node)})'",
@@ -317,8 +311,8 @@ def measure_lines(network, fight, driver_input):
         f".meas tran tdrv when v({driver_input})={{vdd/2}} cross=1 td={{tedge}}",
         f".meas tran tpin when v({net(fight.trigger)})={{vdd/2}} cross=1 td={{tedge}}",
         f".meas tran tflip when v(fought)={{vm}} {'fall' if fall else 'rise'}=1 td={{tedge}}",
-        f".meas tran trestore when v(other)={{{'0.9*vdd' if other_rises else '0.1*vdd'}}} "
-        f"{'rise' if other_rises else 'fall'}=1 td={{tedge}}",
+        f".meas tran trestore when v(other)={{{'0.9*vdd' if fall else '0.1*vdd'}}} "
+        f"{'rise' if fall else 'fall'}=1 td={{tedge}}",
     ]
     for pin in fight.settled:
         lines.append(f".meas tran v_{pin.lower()} find v({net(pin)}) at={{tstop-1e-11}}")
@@ -460,8 +454,7 @@ class Bench:
         driver_case = driver_pin = None
         if mode == "cell":
             pin = fight.case.pin
-            driver = driving_cell(self.cell, self.network, pin, fight.case.start[pin],
-                                  fight.case.end[pin])
+            driver = driving_cell(self.cell, fight.case.start[pin], fight.case.end[pin])
             driver_pin = driver.pin
             driver_case = (driver.start, driver.end)
         files["case.spice"] = case_lines(self.cell, fight.case.start, fight.case.end, vm=vm,
@@ -828,24 +821,16 @@ def main(argv=None):
         print(text, flush=True)
         report.append(text)
 
-    if "structure" in what:
-        text, good = structure_report(cell, network)
-        ok &= good
-        say("## Structure\n")
-        say(text)
-        say()
-    if "levels" in what:
-        text, good = levels_report(bench, corners)
-        ok &= good
-        say("## Levels over every input vector\n")
-        say(text)
-        say()
-    if "margin" in what:
-        text, good = margin(bench, corners, bound)
-        ok &= good
-        say("## Write margin\n")
-        say(text)
-        say()
+    checks = (("structure", "Structure", lambda: structure_report(cell, network)),
+              ("levels", "Levels over every input vector", lambda: levels_report(bench, corners)),
+              ("margin", "Write margin", lambda: margin(bench, corners, bound)))
+    for part, title, check in checks:
+        if part in what:
+            text, good = check()
+            ok &= good
+            say(f"## {title}\n")
+            say(text)
+            say()
     if "sweep" in what:
         widths = [float(width) for width in args.widths.split(",")]
 
