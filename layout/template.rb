@@ -31,12 +31,6 @@ module Trpass
     side_activ_space: 0.105,  # half of Act.b, so abutting cells keep it
   }
 
-  LAYERS = {
-    activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], metal1: [8, 0],
-    metal1_pin: [8, 2], metal1_text: [8, 25], psd: [14, 0], nwell: [31, 0],
-    boundary: [189, 4],
-  }
-
   # TEMPLATE FILE
   # A flat reader for tech/template.toml: sections, numbers, strings and
   # lists of numbers, which is all that the file holds.
@@ -68,26 +62,44 @@ module Trpass
     raise "#{path}: not a number: #{text}"
   end
 
+  # DEVICE GEOMETRY
+  # Contact column centres from left to right and gate left edges, in um in
+  # the cell's coordinates.
+  Device = Struct.new(:columns, :gates, :length) do
+    def gate_right(index)
+      (gates[index] + length).round(3)
+    end
+  end
+
   # CELL
   class Cell
-    attr_reader :layout, :top, :name, :width, :height, :t
+    attr_reader :layout, :top, :name, :width, :height, :template
 
     def initialize(name, sites)
       root = $root || ENV["TRPASS_ROOT"] || File.expand_path("..", __dir__)
-      @t = Trpass.read_template(File.join(root, "tech", "template.toml"))
+      @template = Trpass.read_template(File.join(root, "tech", "template.toml"))
       @layout = RBA::Layout.new
       @layout.dbu = 0.001
       @layout.technology_name = "sg13g2"
       @name = name
       @top = @layout.create_cell(name)
-      @width = (sites * @t["site"]["width"]).round(3)
-      @height = @t["site"]["height"]
+      @width = (sites * @template["site"]["width"]).round(3)
+      @height = @template["site"]["height"]
       @layers = {}
       draw_frame(sites)
     end
 
+    def layer_number(key)
+      number = @template.fetch("layers", {})[key.to_s]
+      raise "#{@name}: tech/template.toml gives no layer #{key}" unless number
+      unless number.size == 2 && number.all? { |n| n >= 0 && n == n.round }
+        raise "#{@name}: layer #{key} in tech/template.toml is not [layer, datatype]: #{number}"
+      end
+      number.map(&:to_i)
+    end
+
     def layer(key)
-      @layers[key] ||= @layout.layer(*LAYERS.fetch(key))
+      @layers[key] ||= @layout.layer(*layer_number(key))
     end
 
     def um(value)
@@ -99,47 +111,46 @@ module Trpass
     end
 
     def polygon(key, points)
-      pts = points.map { |x, y| RBA::Point.new(um(x), um(y)) }
-      @top.shapes(layer(key)).insert(RBA::Polygon.new(pts))
+      points = points.map { |x, y| RBA::Point.new(um(x), um(y)) }
+      @top.shapes(layer(key)).insert(RBA::Polygon.new(points))
     end
 
     # FRAME
     def draw_frame(sites)
-      w = @width
-      rails = @t["rails"]
-      rect(:boundary, 0, 0, w, @height)
+      rails = @template["rails"]
+      rect(:boundary, 0, 0, @width, @height)
 
       @pins = []
       vss, vdd = rails["vss_y"], rails["vdd_y"]
-      pin("VSS", [0, vss[0], w, vss[1]])
-      pin("VDD", [0, vdd[0], w, vdd[1]])
+      pin("VSS", [0, vss[0], @width, vss[1]])
+      pin("VDD", [0, vdd[0], @width, vdd[1]])
 
-      rc = @t["rail_contacts"]
+      contacts = @template["rail_contacts"]
       sites.to_i.times do |k|
-        x = rc["x0"] + rc["pitch"] * k
-        [rc["vss_y"], rc["vdd_y"]].each { |y| rect(:cont, x, y, x + rc["size"], y + rc["size"]) }
+        x = contacts["x0"] + contacts["pitch"] * k
+        [contacts["vss_y"], contacts["vdd_y"]].each { |y| rect(:cont, x, y, x + contacts["size"], y + contacts["size"]) }
       end
 
-      ptap = @t["ptap"]
-      rect(:activ, 0, ptap["activ_y"][0], w, ptap["activ_y"][1])
-      o = ptap["psd_x_overhang"]
-      rect(:psd, -o, ptap["psd_y"][0], w + o, ptap["psd_y"][1])
+      ptap = @template["ptap"]
+      rect(:activ, 0, ptap["activ_y"][0], @width, ptap["activ_y"][1])
+      overhang = ptap["psd_x_overhang"]
+      rect(:psd, -overhang, ptap["psd_y"][0], @width + overhang, ptap["psd_y"][1])
 
-      ntap = @t["ntap"]
-      rect(:activ, 0, ntap["activ_y"][0], w, ntap["activ_y"][1])
+      ntap = @template["ntap"]
+      rect(:activ, 0, ntap["activ_y"][0], @width, ntap["activ_y"][1])
 
-      pr = @t["pmos_region"]
-      o = pr["psd_x_overhang"]
-      rect(:psd, -o, pr["psd_y"][0], w + o, pr["psd_y"][1])
+      pmos_region = @template["pmos_region"]
+      overhang = pmos_region["psd_x_overhang"]
+      rect(:psd, -overhang, pmos_region["psd_y"][0], @width + overhang, pmos_region["psd_y"][1])
 
-      nw = @t["nwell"]
-      o = nw["x_overhang"]
-      rect(:nwell, -o, nw["y"][0], w + o, nw["y"][1])
+      nwell = @template["nwell"]
+      overhang = nwell["x_overhang"]
+      rect(:nwell, -overhang, nwell["y"][0], @width + overhang, nwell["y"][1])
     end
 
     # DEVICES
-    # x, y is the lower left corner of the device's Activ. The PCell's source
-    # contact column is at x + 0.07 and its first gate at x + 0.34.
+    # x, y is the lower left corner of the device's Activ. Each returns the
+    # placed device's geometry, read from the PCell it drew.
     def nmos(x, y, w, l: 0.13, ng: 1)
       check_band(:nmos, y, w / ng)
       device("nmos", x, y, w, l, ng)
@@ -154,7 +165,9 @@ module Trpass
     # rule values. Use it where the shared diffusions need contacts that are
     # not full columns, which the PCells cannot leave out. spans holds the
     # Activ length before the first gate, between gates and after the last.
-    # Contacts and Metal1 are left to the cell. Returns the gate left edges.
+    # Contacts and Metal1 are left to the cell. The columns returned are the
+    # places the PCell would give its contacts: the enclosure from the Activ
+    # ends and the contact-to-gate space right of each gate.
     def strip(kind, x, y, w, spans, l: 0.13)
       check_band(kind, y, w)
       cap = RULES[:poly_endcap]
@@ -166,7 +179,11 @@ module Trpass
         left
       end
       rect(:activ, x, y, edge, y + w)
-      gates
+
+      half = RULES[:cont_size] / 2
+      first = x + RULES[:activ_cont_enclosure] + half
+      columns = [first] + gates.map { |gate| gate + l + RULES[:cont_activ_to_gate] + half }
+      Device.new(columns.map { |c| c.round(3) }, gates.map { |g| g.round(3) }, l)
     end
 
     def check_band(kind, y, w)
@@ -185,29 +202,37 @@ module Trpass
       raise "#{@name}: the SG13_dev library gave no #{kind} PCell" unless pcell
 
       # A PCell that fails prints its trace and leaves an empty cell.
-      activ = @layout.find_layer(*LAYERS[:activ])
+      activ = @layout.find_layer(*layer_number(:activ))
       if activ.nil? || pcell.bbox_per_layer(activ).empty?
         raise "#{@name}: #{kind} PCell with #{params} drew no Activ"
       end
       @top.insert(RBA::CellInstArray.new(pcell.cell_index, RBA::Trans.new(um(x), um(y))))
-      pcell
+      geometry(pcell, kind, x, y, l, ng)
     end
 
-    # Gate contact: a poly pad with one contact and its Metal1, centred on cx, cy.
-    def poly_contact(cx, cy)
-      h = RULES[:cont_size] / 2
-      e = RULES[:poly_cont_enclosure]
-      m = RULES[:metal1_endcap]
-      rect(:gatpoly, cx - h - e, cy - h - e, cx + h + e, cy + h + e)
-      rect(:cont, cx - h, cy - h, cx + h, cy + h)
-      rect(:metal1, cx - h - m, cy - h, cx + h + m, cy + h)
+    def geometry(pcell, kind, x, y, l, ng)
+      shapes = lambda do |key|
+        index = @layout.find_layer(*layer_number(key))
+        index ? RBA::Region.new(pcell.begin_shapes_rec(index)).merged : RBA::Region.new
+      end
+      gates = (shapes.call(:gatpoly) & shapes.call(:activ)).each.map { |p| p.bbox.left }.sort
+      columns = shapes.call(:cont).each.map { |p| p.bbox.center.x }.uniq.sort
+      unless gates.size == ng && columns.size == ng + 1
+        raise "#{@name}: #{kind} PCell with #{ng} gates gave #{gates.size} gates and #{columns.size} contact columns"
+      end
+      Device.new(columns.map { |c| (x + c / 1000.0).round(3) }, gates.map { |g| (x + g / 1000.0).round(3) }, l)
     end
 
-    # A diffusion contact with Metal1 over it, centred on cx, cy.
-    def diff_contact(cx, cy)
-      h = RULES[:cont_size] / 2
-      rect(:cont, cx - h, cy - h, cx + h, cy + h)
-      rect(:metal1, cx - h, cy - h, cx + h, cy + h)
+    # CONTACTS
+    # One contact cut centred on cx, cy. With poly: true it also gets its
+    # GatPoly pad. Metal1 is left to the cell.
+    def contact(cx, cy, poly: false)
+      half = RULES[:cont_size] / 2
+      if poly
+        pad = half + RULES[:poly_cont_enclosure]
+        rect(:gatpoly, cx - pad, cy - pad, cx + pad, cy + pad)
+      end
+      rect(:cont, cx - half, cy - half, cx + half, cy + half)
     end
 
     # PINS
@@ -234,14 +259,14 @@ module Trpass
     def write(path = nil)
       path ||= $out || raise("#{@name}: no output path, run through trpass layout")
       @top.flatten(-1, true)
-      [LAYERS[:metal1_pin], [5, 2], [63, 0]].each do |ln, dt|
-        index = @layout.find_layer(ln, dt)
+      %i[metal1_pin gatpoly_pin text].each do |key|
+        index = @layout.find_layer(*layer_number(key))
         @top.shapes(index).clear if index
       end
       @pins.each { |box| rect(:metal1_pin, *box) }
-      opts = RBA::SaveLayoutOptions.new
-      opts.format = "GDS2"
-      @layout.write(path, opts)
+      options = RBA::SaveLayoutOptions.new
+      options.format = "GDS2"
+      @layout.write(path, options)
       path
     end
   end

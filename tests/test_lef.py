@@ -243,7 +243,7 @@ def test_missing_boundary(tmp_path):
     cases.write(path)
     layout = db.Layout()
     layout.read(str(path))
-    layout.clear_layer(layout.find_layer(189, 4))
+    layout.clear_layer(layout.find_layer(*cases.LAYERS["boundary"]))
     layout.write(str(path))
     with pytest.raises(lef.LefError, match="prBoundary"):
         lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")
@@ -285,7 +285,7 @@ def test_slanted_metal1(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     triangle = db.Polygon([db.Point(1000, 2500), db.Point(1300, 2500), db.Point(1300, 2800)])
-    layout.cell(cases.NAME).shapes(layout.find_layer(8, 0)).insert(triangle)
+    layout.cell(cases.NAME).shapes(layout.find_layer(*cases.LAYERS["metal1"])).insert(triangle)
     layout.write(str(path))
     with pytest.raises(lef.LefError, match="slanted edge"):
         lef.write_lef(path, CASE_CELL, tmp_path / "case.lef")

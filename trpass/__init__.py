@@ -1,5 +1,3 @@
-"""Pass-transistor cells for IHP SG13G2."""
-
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

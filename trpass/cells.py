@@ -1,5 +1,3 @@
-"""Cell descriptions under cells/CELL/CELL.toml."""
-
 import re
 import tomllib
 from dataclasses import dataclass, field

@@ -1,5 +1,3 @@
-"""The trpass command line."""
-
 import os
 import shutil
 import subprocess

@@ -6,8 +6,6 @@ from trpass import template as row_template
 from trpass.cells import SUPPLIES
 
 TEMPLATE = row_template.path()
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
 METAL1 = "Metal1"       # layer name in the kit's technology LEF
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -15,9 +13,9 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # that draws any of these is refused rather than given a LEF that misses its
 # obstructions and part of its antenna connectivity.
 UPPER_LAYERS = {
-    (19, 0): "Via1", (10, 0): "Metal2", (29, 0): "Via2", (30, 0): "Metal3",
-    (49, 0): "Via3", (50, 0): "Metal4", (66, 0): "Via4", (67, 0): "Metal5",
-    (125, 0): "TopVia1", (126, 0): "TopMetal1", (133, 0): "TopVia2", (134, 0): "TopMetal2",
+    "via1": "Via1", "metal2": "Metal2", "via2": "Via2", "metal3": "Metal3",
+    "via3": "Via3", "metal4": "Metal4", "via4": "Via4", "metal5": "Metal5",
+    "topvia1": "TopVia1", "topmetal1": "TopMetal1", "topvia2": "TopVia2", "topmetal2": "TopMetal2",
 }
 
 
@@ -28,7 +26,7 @@ class LefError(Exception):
 def write_lef(gds, cell, out, template=TEMPLATE):
     gds, out = Path(gds), Path(out)
     rules = _template(template)
-    layout, top = _read(gds, cell.name)
+    layout, top = _read(gds, cell.name, rules)
     width, height = _size(layout, top, rules, gds)
     pins, obstructions = _pins(layout, top, rules, gds)
 
@@ -50,7 +48,7 @@ def write_lef(gds, cell, out, template=TEMPLATE):
 def antenna_areas(gds, cell_name, template=TEMPLATE):
     gds = Path(gds)
     rules = _template(template)
-    layout, top = _read(gds, cell_name)
+    layout, top = _read(gds, cell_name, rules)
     pins, _ = _pins(layout, top, rules, gds)
     scale = layout.dbu ** 2
     return {
@@ -66,21 +64,22 @@ def _template(path):
     except row_template.TemplateError as error:
         raise LefError(str(error)) from None
     try:
+        layers = row_template.layers(data, path)
+    except row_template.TemplateError as error:
+        raise LefError(str(error)) from None
+    try:
         return {
             "site": str(data["site"]["name"]),
             "site_width": float(data["site"]["width"]),
             "height": float(data["site"]["height"]),
-            "boundary": tuple(int(n) for n in data["boundary"]["layer"]),
-            "metal1": tuple(int(n) for n in data["rails"]["layer"]),
-            "cont": tuple(int(n) for n in data["rail_contacts"]["layer"]),
-            "label": tuple(int(n) for n in data["pins"]["label"]),
+            "layers": layers,
         }
     except (KeyError, TypeError, ValueError) as error:
         raise LefError(f"{path}: row template lacks or garbles {error}") from None
 
 
 # GDS
-def _read(gds, cell_name):
+def _read(gds, cell_name, rules):
     if not gds.is_file():
         raise LefError(f"{gds}: no such GDS file")
     with gds.open("rb") as stream:
@@ -100,7 +99,8 @@ def _read(gds, cell_name):
         tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
         raise LefError(f"{gds}: no cell {cell_name} (top cells: {tops})")
 
-    for spec, name in UPPER_LAYERS.items():
+    for key, name in UPPER_LAYERS.items():
+        spec = rules["layers"][key]
         if not _region(layout, top, spec).is_empty():
             raise LefError(f"{gds}: {cell_name} draws {name} ({spec[0]}/{spec[1]}), "
                            "which the LEF writer does not carry")
@@ -127,7 +127,7 @@ def _dbu(value_um, layout):
 
 # SIZE
 def _size(layout, top, rules, gds):
-    spec = rules["boundary"]
+    spec = rules["layers"]["boundary"]
     shapes = list(_region(layout, top, spec).each())
     if len(shapes) != 1:
         raise LefError(f"{gds}: {top.name} needs one prBoundary box on "
@@ -152,7 +152,7 @@ def _size(layout, top, rules, gds):
 
 # PINS
 def _pins(layout, top, rules, gds):
-    islands = sorted(_region(layout, top, rules["metal1"]).merged().each(), key=_order)
+    islands = sorted(_region(layout, top, rules["layers"]["metal1"]).merged().each(), key=_order)
     for island in islands:
         if not island.is_rectilinear():
             box = island.bbox()
@@ -160,7 +160,7 @@ def _pins(layout, top, rules, gds):
                            "has a slanted edge, which LEF RECTs cannot carry")
     owner = {}
     points = {}
-    for text in sorted(_texts(layout, top, rules["label"]), key=lambda t: (t.string, t.x, t.y)):
+    for text in sorted(_texts(layout, top, rules["layers"]["metal1_text"]), key=lambda t: (t.string, t.x, t.y)):
         name, point = text.string, db.Point(text.x, text.y)
         where = f"({_um(point.x)}, {_um(point.y)})"
         found = [index for index, island in enumerate(islands) if island.inside(point)]
@@ -198,10 +198,10 @@ def _antenna(layout, top, rules, pins):
         index = layout.find_layer(*spec)
         return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
 
-    activ = layer(ACTIV, "activ")
-    poly = layer(GATPOLY, "gatpoly")
-    cont = layer(rules["cont"], "cont")
-    metal = layer(rules["metal1"], "metal1")
+    activ = layer(rules["layers"]["activ"], "activ")
+    poly = layer(rules["layers"]["gatpoly"], "gatpoly")
+    cont = layer(rules["layers"]["cont"], "cont")
+    metal = layer(rules["layers"]["metal1"], "metal1")
     diff = activ - poly
     l2n.register(diff, "diff")
 
@@ -212,7 +212,7 @@ def _antenna(layout, top, rules, pins):
     l2n.connect(cont, metal)
     l2n.extract_netlist()
 
-    flat_activ = _region(layout, top, ACTIV)
+    flat_activ = _region(layout, top, rules["layers"]["activ"])
     areas = {}
     for name in sorted(pins):
         if name in SUPPLIES:

@@ -1,5 +1,3 @@
-"""Threshold mismatch of the kit's low-voltage devices, as explicit gate offsets."""
-
 import math
 import re
 

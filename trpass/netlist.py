@@ -1,5 +1,3 @@
-"""Transistor netlists of the cells: reading, pass-network structure and switch-level values."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""ngspice runs with the kit's models, one thread per run."""
-
 import os
 import re
 import subprocess

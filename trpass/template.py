@@ -1,5 +1,3 @@
-"""The row template and its measurement from the kit's own cells."""
-
 import os
 import tomllib
 from pathlib import Path
@@ -12,10 +10,7 @@ KIT = "ihp-sg13g2"
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 REFERENCE_CELLS = ("sg13g2_inv_1", "sg13g2_fill_1")
 
-ACTIV, CONT, METAL1, PSD, NWELL = (1, 0), (6, 0), (8, 0), (14, 0), (31, 0)
-BOUNDARY, METAL1_PIN, METAL1_TEXT = (189, 4), (8, 2), (8, 25)
-LAYERS = {"boundary": BOUNDARY, "rails": METAL1, "rail_contacts": CONT, "nwell": NWELL,
-          "pins": METAL1_PIN, "label": METAL1_TEXT}
+MEASURED_LAYERS = ("activ", "cont", "metal1", "metal1_pin", "metal1_text", "psd", "nwell", "boundary")
 
 
 class TemplateError(Exception):
@@ -38,6 +33,20 @@ def read(file):
 
 def load(root=ROOT):
     return read(path(root))
+
+
+def layers(template, source="the row template"):
+    """Layer name to (GDS layer, datatype), from the template's one layer table."""
+    table = template.get("layers")
+    if not isinstance(table, dict) or not table:
+        raise TemplateError(f"{source}: no [layers] table")
+    result = {}
+    for name, number in table.items():
+        if (not isinstance(number, list) or len(number) != 2
+                or not all(isinstance(n, int) and not isinstance(n, bool) and n >= 0 for n in number)):
+            raise TemplateError(f"{source}: layer {name} is not [layer, datatype]: {number!r}")
+        result[name] = tuple(number)
+    return result
 
 
 def kit_gds(kit=KIT, pdk_root=None):
@@ -67,12 +76,15 @@ def _one(boxes, what, cell):
     return boxes[0]
 
 
-def _measure_cell(layout, name):
+def _measure_cell(layout, name, table):
+    missing = [key for key in MEASURED_LAYERS if key not in table]
+    if missing:
+        raise TemplateError(f"the layer table has no {', '.join(missing)}")
     cell = layout.cell(name)
     if cell is None:
         raise TemplateError(f"the kit GDS has no cell {name}")
 
-    boundary = _one(_boxes(layout, cell, BOUNDARY), "prBoundary", name)
+    boundary = _one(_boxes(layout, cell, table["boundary"]), "prBoundary", name)
     if boundary.left != 0 or boundary.bottom != 0:
         raise TemplateError(f"{name}: prBoundary does not start at (0, 0)")
     width, height = boundary.width(), boundary.height()
@@ -84,15 +96,15 @@ def _measure_cell(layout, name):
             raise TemplateError(f"{name}: expected {count} full-width {what}, found {len(bands)}")
         return bands
 
-    rails = full_width(METAL1, "Metal1 rails")
+    rails = full_width(table["metal1"], "Metal1 rails")
     vss, vdd = ([b.bottom, b.top] for b in rails)
 
-    activ = full_width(ACTIV, "Activ strips")
-    psd = full_width(PSD, "pSD strips")
-    psd_boxes = sorted(_boxes(layout, cell, PSD), key=lambda b: b.bottom)
-    nwell = _one(_boxes(layout, cell, NWELL), "NWell", name)
+    activ = full_width(table["activ"], "Activ strips")
+    psd = full_width(table["psd"], "pSD strips")
+    psd_boxes = sorted(_boxes(layout, cell, table["psd"]), key=lambda b: b.bottom)
+    nwell = _one(_boxes(layout, cell, table["nwell"]), "NWell", name)
 
-    contacts = _boxes(layout, cell, CONT)
+    contacts = _boxes(layout, cell, table["cont"])
     rail_contacts = [b for b in contacts if b.bottom >= vss[0] and b.top <= vss[1]]
     top_contacts = [b for b in contacts if b.bottom >= vdd[0] and b.top <= vdd[1]]
     if not rail_contacts or not top_contacts:
@@ -106,10 +118,10 @@ def _measure_cell(layout, name):
         raise TemplateError(f"{name}: rail contacts have no single pitch")
 
     texts = set()
-    index = layout.find_layer(*METAL1_TEXT)
+    index = layout.find_layer(*table["metal1_text"])
     if index is not None:
         texts = {s.text_string for s in cell.shapes(index).each() if s.is_text()}
-    pin_index = layout.find_layer(*METAL1_PIN)
+    pin_index = layout.find_layer(*table["metal1_pin"])
     pin_rails = 0
     if pin_index is not None:
         pin_boxes = [p.bbox() for p in db.Region(cell.shapes(pin_index)).merged().each()]
@@ -163,8 +175,10 @@ def _full_width_bands(layout, cell, layer, width):
     return bands
 
 
-def measure(kit=KIT, pdk_root=None):
-    """The template numbers as the kit's cells draw them, in database units."""
+def measure(kit=KIT, pdk_root=None, template=None):
+    """The template numbers as the kit's cells draw them, in database units,
+    found on the template's own layers."""
+    table = layers(template if template is not None else load())
     layout = db.Layout()
     path = kit_gds(kit, pdk_root)
     try:
@@ -174,7 +188,7 @@ def measure(kit=KIT, pdk_root=None):
     if abs(layout.dbu - 0.001) > 1e-12:
         raise TemplateError(f"{path}: database unit is {layout.dbu}, not 0.001")
 
-    inverter, filler = (_measure_cell(layout, name) for name in REFERENCE_CELLS)
+    inverter, filler = (_measure_cell(layout, name, table) for name in REFERENCE_CELLS)
     # one site holds one rail contact, so the pitch comes from the inverter
     filler["contact_pitch"] = inverter["contact_pitch"]
     shared = {k: v for k, v in filler.items() if k != "width"}
@@ -189,11 +203,10 @@ def measure(kit=KIT, pdk_root=None):
     if not filler["rail_labels"] or filler["rail_pins"] != 2:
         raise TemplateError("the kit's rails carry no Metal1.pin shapes or labels")
     filler["site_width"] = filler.pop("width")
-    filler["layers"] = LAYERS
     return filler
 
 
-def measure_drawn(gds, name):
+def measure_drawn(gds, name, template=None):
     """The template numbers of one of our own cells, for the frame that
     layout/template.rb draws."""
     layout = db.Layout()
@@ -201,9 +214,8 @@ def measure_drawn(gds, name):
         layout.read(str(gds))
     except RuntimeError as error:
         raise TemplateError(f"can't read {gds}: {error}") from None
-    drawn = _measure_cell(layout, name)
+    drawn = _measure_cell(layout, name, layers(template if template is not None else load()))
     drawn["site_width"] = None
-    drawn["layers"] = LAYERS
     return drawn
 
 
@@ -233,14 +245,6 @@ def expected(template):
             "pmos_psd_x_overhang": _dbu(template["pmos_region"]["psd_x_overhang"]),
             "nwell_x_overhang": _dbu(template["nwell"]["x_overhang"]),
             "nwell_y": [_dbu(v) for v in template["nwell"]["y"]],
-            "layers": {
-                "boundary": tuple(template["boundary"]["layer"]),
-                "rails": tuple(template["rails"]["layer"]),
-                "rail_contacts": tuple(template["rail_contacts"]["layer"]),
-                "nwell": tuple(template["nwell"]["layer"]),
-                "pins": tuple(template["pins"]["layer"]),
-                "label": tuple(template["pins"]["label"]),
-            },
         }
     except KeyError as error:
         raise TemplateError(f"the template file has no {error}") from None

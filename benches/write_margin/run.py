@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write-margin bench of a ratioed cell at the write-margin corners."""
 
 import argparse
 import itertools
@@ -755,7 +754,7 @@ def signoff_figures(cell, network, jobs, bound):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write-margin bench of a ratioed cell at the write-margin corners.")
     parser.add_argument("what", nargs="*", metavar="PART",
                         help=f"one or more of {', '.join(PARTS)}, or all but signoff (the default)")
     parser.add_argument("--cell", required=True)

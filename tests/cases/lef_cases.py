@@ -1,13 +1,12 @@
 import klayout.db as db
 
+from trpass import template
+
 NAME = "and2_case_1"
 WIDTH = 3.84              # 8 sites
 HEIGHT = 3.78
 
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
-    "metal1_text": (8, 25), "metal2": (10, 0), "boundary": (189, 4),
-}
+LAYERS = template.layers(template.load())
 
 # Pass-transistor AND, Y = A B, with every device L = 0.13 and every
 # source and drain piece 0.34 long:

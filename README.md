@@ -35,8 +35,8 @@ make test      # the project's own tests (pytest)
 
 ## Documents
 
-- doc/design_review.rst holds the findings of the design reviews and the test or run that covers each.
-- doc/xor2_cpl_1_sizing.md gives the sizes of xor2_cpl_1 and the write-margin bench figures behind them.
+- "Design review" (doc/) holds the findings of the design reviews and the test or run that covers each.
+- "xor2_cpl_1 sizing" (doc/) gives the sizes of xor2_cpl_1 and the write-margin bench figures behind them.
 
 ## Benches
 
