@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from trpass import ROOT, cells
-from trpass.netlist import (Network, NetlistError, evaluate_function, extracted_devices,
+from trpass.netlist import (Network, NetlistError, evaluate_function, extracted_devices, wiring_capacitance,
                             read_cdl, to_um)
 
 CASES = Path(__file__).parent / "cases" / "write_margin"
@@ -388,3 +388,40 @@ def test_extracted_device_matching_two_schematic_devices_fails(tmp_path):
         ".ENDS", "MN6 N_X B A VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1\n.ENDS"))
     with pytest.raises(NetlistError, match="X3 matches 2 schematic devices"):
         extracted_devices(EXTRACTED, "xor2_cpl_1", network_of(path))
+
+
+# WIRING CAPACITANCE
+# Sums of wiring.spice by hand, in fF: n1 0.5 + 0.2 + 0.1 = 0.8, VSS 0.5,
+# A 0.2 + 0.3 = 0.5, Y 0.3 + 0.4 = 0.7, VDD 0.4, total 1.5. The other
+# subcircuit's 1 fF belongs to none of them.
+def test_wiring_capacitance_by_hand():
+    nets, total = wiring_capacitance(CASES / "wiring.spice", "wiring_case_1")
+    assert {net: round(value * 1e15, 6) for net, value in nets.items()} == {
+        "N1": 0.8, "VSS": 0.5, "A": 0.5, "Y": 0.7, "VDD": 0.4}
+    assert total == pytest.approx(1.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("line,message", [
+    ("Cw9 n1 VSS", "not NAME NODE NODE VALUE"),
+    ("Cw9 n1 VSS 2e-16 m=2", "not NAME NODE NODE VALUE"),
+    ("Cw9 n1 VSS 2e-16x", "not a capacitance"),
+    ("Cw9 n1 VSS f", "not a capacitance"),
+    ("Cw9 n1 VSS -1e-16", "negative"),
+    ("+ 2e-16", "continuation"),
+])
+def test_garbled_wiring_line_fails(tmp_path, line, message):
+    text = (CASES / "wiring.spice").read_text().replace("Cw4 Y VDD__label2xn0 4.0e-16", line)
+    path = tmp_path / "garbled.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=message):
+        wiring_capacitance(path, "wiring_case_1")
+
+
+def test_wiring_of_missing_subcircuit_fails():
+    with pytest.raises(NetlistError, match="no subcircuit nosuch"):
+        wiring_capacitance(CASES / "wiring.spice", "nosuch")
+
+
+def test_wiring_of_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="No such file"):
+        wiring_capacitance(tmp_path / "none.spice", "wiring_case_1")

@@ -162,6 +162,24 @@ def test_latch_on_outputs_meets_structure():
     assert table_row(text, "X")[1] == "MN5 (down), MP5 (up)"
 
 
+# extracted_style.spice holds one capacitor, 0.8 fF from n_x to VSS
+def test_structure_gives_wiring_of_extracted_netlist(cell, network):
+    text, good = run.structure_report(cell, network, CASES / "extracted_style.spice")
+    assert good, text
+    wiring = text.split("Wiring capacitance")[1]
+    assert table_row(wiring, "N_X")[2] == "0.800"
+    assert table_row(wiring, "VSS")[2] == "0.800"
+    assert table_row(wiring, "N_XN")[2] == "none"
+    assert "total wiring capacitance: 0.800 fF" in wiring
+
+
+def test_structure_with_garbled_netlist_fails(cell, network, tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text((CASES / "extracted_style.spice").read_text().replace("C0 n_x VSS 0.8f", "C0 n_x VSS"))
+    with pytest.raises(NetlistError, match="not NAME NODE NODE VALUE"):
+        run.structure_report(cell, network, path)
+
+
 def test_network_without_pass_devices_fails_structure(cell, network):
     bare = Network(network.ports, [dev for dev in network.devices if dev.name in ("MN4", "MP2")],
                    network.inputs, network.outputs)

@@ -265,6 +265,54 @@ def extracted_devices(path, name, network):
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    try:
+        if text[-1].lower() in SCALE:
+            return float(text[:-1]) * SCALE[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise NetlistError(f"not a capacitance: {text!r}") from None
+
+
+def wiring_capacitance(path, name):
+    """Wiring capacitance of each net of subcircuit name in an extracted netlist, in F,
+    and the total. A capacitor between two nets counts for both of them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+    nets, total, inside, seen = {}, 0.0, False, False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            raise NetlistError(f"{path}:{number}: continuation lines are not read")
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            seen |= inside
+            continue
+        if not inside:
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+        elif fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise NetlistError(f"{path}:{number}: capacitor line is not NAME NODE NODE VALUE: {line}")
+            value = farads(fields[3])
+            if value < 0:
+                raise NetlistError(f"{path}:{number}: negative capacitance {fields[3]}")
+            total += value
+            for net in {base_net(fields[1]), base_net(fields[2])}:
+                nets[net] = nets.get(net, 0.0) + value
+    if not seen:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    return nets, total
+
+
 def evaluate_function(text, levels):
     """Value of a Liberty function (! ^ & | and parentheses) at the given pin levels."""
     tokens = []

@@ -14,7 +14,8 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from trpass import cells, mismatch, spice  # noqa: E402
-from trpass.netlist import Network, NetlistError, evaluate_function, extracted_devices  # noqa: E402
+from trpass.netlist import (Network, NetlistError, evaluate_function, extracted_devices,  # noqa: E402
+                            wiring_capacitance)
 
 CORNERS = ("slow", "cold", "sf_hot", "sf_cold")
 TEDGE = 1e-9
@@ -516,7 +517,7 @@ def ps(seconds):
     return "-" if seconds is None else f"{seconds * 1e12:.0f}"
 
 
-def structure_report(cell, network):
+def structure_report(cell, network, netlist=None):
     out = ["Pass devices and their gate nets:", ""]
     rows = [(dev.name, dev.g, f"{dev.d} / {dev.s}", "yes" if dev.g in network.inputs else "NO")
             for dev in network.pass_devices]
@@ -535,6 +536,14 @@ def structure_report(cell, network):
     bad = network.pass_gate_faults()
     out += ["", "pass gate rule: " + ("VIOLATED by " + ", ".join(bad) if bad else "met")]
     out += ["every pass node held high: " + ("NO, not " + ", ".join(unheld) if unheld else "yes")]
+    if netlist is not None:
+        nets, total = wiring_capacitance(netlist, cell.name)
+        rows = [(net, "pass node" if net in network.pass_nodes else "pin", f"{nets[net.upper()] * 1e15:.3f}" if net.upper() in nets else "none")
+                for net in [*network.pass_nodes, *(port for port in cell.ports if port not in network.pass_nodes)]]
+        out += ["", f"Wiring capacitance of the extracted netlist, {netlist.name} (a capacitor between "
+                "two nets counts for both):", ""]
+        out.append(table(("net", "role", "wiring (fF)"), rows))
+        out += ["", f"total wiring capacitance: {total * 1e15:.3f} fF"]
     return "\n".join(out), not bad and not unheld and bool(network.pass_devices)
 
 
@@ -820,7 +829,7 @@ def main(argv=None):
         print(text, flush=True)
         report.append(text)
 
-    checks = (("structure", "Structure", lambda: structure_report(cell, network)),
+    checks = (("structure", "Structure", lambda: structure_report(cell, network, netlist)),
               ("levels", "Levels over every input vector", lambda: levels_report(bench, corners)),
               ("margin", "Write margin", lambda: margin(bench, corners, bound)))
     for part, title, check in checks:

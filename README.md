@@ -11,6 +11,8 @@ trpass is a small standard-cell library for the IHP SG13G2 kit and the Python to
 
 Each cell lives in cells/CELL/ with its schematic (CELL.cdl), its KLayout layout macro (CELL.rb) and its description (CELL.toml). Everything else is built under build/. The committed LEF views in lef/ are what users take, and sign-off holds them equal to a fresh build.
 
+The macros draw with the template library, layout/template.rb, which places the SG13_dev PCells and shared-diffusion strips, returns each device's contact columns and gate edges, and draws contacts, pins and the row frame. tech/template.toml holds the row template, measured again from the kit's cells by the tests, and the one table of GDS layers that the macros, the LEF writer and the tests read.
+
 ## Set-up
 
 The EDA tools are the ones on the machine: KLayout, Magic, netgen, ngspice 45, OpenROAD and Yosys, with the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command installed on the machine, which judges every layout and view. Only a last line of `SIGNOFF PASS` from `signoff run signoff/trpass.toml` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which names every part not built yet.
