@@ -24,7 +24,7 @@ Every device is `sg13_lv_nmos` or `sg13_lv_pmos` with one finger in the schemati
 Only the restorer width comes from the write-margin bench. The other sizes were taken from the kit.
 
 - The pass devices match the 0.74 um pull-down of the `sg13g2_inv_1` that drives a pass source, so the write path is two equal devices in series.
-- The output inverters copy `sg13g2_inv_1` (0.74 um and 1.12 um), so X and X_N drive like the kit's smallest inverter. The layout draws each 1.12 um pMOS as two fingers of 0.56 um, because the template's device bands allow single fingers of at most 0.96 um nMOS and 1.24 um pMOS.
+- The output inverters copy `sg13g2_inv_1` (0.74 um and 1.12 um), so X and X_N drive like the kit's smallest inverter. Both are single fingers, which the template's device bands allow up to 0.96 um nMOS and 1.24 um pMOS.
 - The restorers are 0.20 um at the minimum length. The sweep below shows that 0.15 um gains almost no static margin, while 0.30 um restores sooner but gives up about 80 mV of margin and feeds more fight current into a shared driver. We kept clear of the 0.15 um minimum, which is also the edge of the model's width range.
 
 ## Bench
@@ -105,18 +105,37 @@ Both restorers were swept together on the schematic, with their offset recompute
 
 A bisection on the 10 nm grid puts the largest restorer whose static margin stays positive at every corner at 0.48 um, 2.4 times the chosen 0.20 um. The transient write flipped at every width we tried, up to 40 um, so the flip alone sets no limit within reach. A wide restorer costs delay instead, and the worst delay passes 1 ns at about 5 um. The rows above 1.24 um are single fingers wider than the template allows and stand only for the trend.
 
+## Layout
+
+The cell is 12 sites (5.76 um) wide. The inverter on N_X stands at the left end and the inverter on N_XN at the right end, with the two pass pairs between them, so that each inner node reaches its own inverter without crossing the other. Each pass pair is one strip of Activ (N_X A N_XN, then N_X A_N N_XN) with the B gates outside and the B_N gates inside, so that each pair of gates is joined by its own poly bar above the chains. The strips are drawn with the template's `strip`, from layers with the PCells' rule values, because the inner columns of the left pair carry only their upper contact. That leaves room for a Metal1 strap along the bottom of the pair, which joins the two N_X drains. A Metal1 bar above the chains joins the two N_XN drains. The restorers stand over the left pair. The inverters and restorers are the SG13_dev PCells.
+
+### Inner nodes in Metal1 against poly
+
+The first release joined each inner node's drains through GatPoly (N_X ran 3.55 um at y = 2.08 um, then 1.66 um at y = 1.77 um) in a 13-site cell with both inverters at the right end. We drew the layout above to join the drains in Metal1 and compared the two. Each was extracted by `signoff extract` (parasitics = "rc"), and the figures come from `run.py structure margin --cell xor2_cpl_1 --netlist NETLIST` on its netlist. The wiring capacitance of a net sums every extracted capacitor on it, so a capacitor between the two inner nodes counts for both. The times are the slow-corner worsts of the margin part.
+
+| layout | width (sites) | N_X wiring (fF) | N_XN wiring (fF) | cell wiring (fF) | write, driver input to Vm (ps) | pin to Vm (ps) | restore (ps) |
+|---|---|---|---|---|---|---|---|
+| poly joins (commit d977a88) | 13 | 2.289 | 2.454 | 6.939 | 196 | 88 | 424 |
+| Metal1, first placement | 13 | 2.567 | 2.351 | 6.846 | 197 | 91 | 413 |
+| Metal1, kept | 12 | 2.308 | 2.406 | 6.340 | 197 | 90 | 406 |
+| schematic | | | | | 178 | 67 | 340 |
+
+The Metal1 joins leave the inner nodes where the poly joins had them. The drains of each node are about 2 um apart in both layouts, and the Metal1 paths to the restorers and inverters are no shorter than the poly ones, so the wiring stays the same. In the first placement, which is not committed, MP1 stood over the right pair, with a riser from the N_X drain of that pair to its gate, and the B and B_N pins were 0.72 um wide. It came out 0.28 fF worse on N_X. Moving MP1 over the left pair took off the riser, and 0.50 um pins closed the gap between the pairs by 0.22 um, which saved a site. We keep the 12-site Metal1 layout. Its write from the driver's input is within 1 ps of the poly layout's and its delay from the pin within 2 ps, and the cell is one site (8 %) narrower with 0.6 fF less wiring.
+
+The wiring accounts for the whole gap to the schematic. With the wiring capacitors removed from either extracted netlist (the resistors kept), the margin part gives 157 ps, 56 to 57 ps and 257 ps at slow, faster than the schematic. Of N_X's 2.31 fF, 1.19 fF is to the substrate and the well (VSS and VDD), and of N_XN's 2.41 fF, 0.78 fF. Most of the rest is to the neighbouring input wires and to the other inner node (0.38 fF).
+
 ## Extracted netlist
 
-The bench takes the netlist that `signoff extract` writes in place of the CDL (`--netlist build/extracted/xor2_cpl_1.spice`). Each extracted device is matched to its schematic device by its kind, gate net and channel nets, and gets the same gate offset source. The output inverter that sets Vm stays the schematic one. The netlist has the wire resistance and capacitance of the 13-site layout (parasitics = "rc").
+The bench takes the netlist that `signoff extract` writes in place of the CDL (`--netlist build/extracted/xor2_cpl_1.spice`). Each extracted device is matched to its schematic device by its kind, gate net and channel nets, and gets the same gate offset source. The output inverter that sets Vm stays the schematic one. The netlist has the wire resistance and capacitance of the 12-site layout (parasitics = "rc"), and the structure part lists the wiring capacitance of every net.
 
 | corner | static fight level (V) | static margin (V) | all 16 writes flip | worst write, driver input to Vm (ps) | worst delay, pin to Vm (ps) | worst restore to 0.9 VDD (ps) |
 |---|---|---|---|---|---|---|
-| slow | 0.101 | +0.444 | yes | 196 | 88 | 424 |
-| cold | 0.092 | +0.450 | yes | 199 | 92 | 411 |
-| sf_hot | 0.155 | +0.426 | yes | 156 | 72 | 318 |
-| sf_cold | 0.147 | +0.432 | yes | 160 | 75 | 295 |
+| slow | 0.101 | +0.444 | yes | 197 | 90 | 406 |
+| cold | 0.092 | +0.450 | yes | 200 | 94 | 394 |
+| sf_hot | 0.156 | +0.426 | yes | 157 | 73 | 302 |
+| sf_cold | 0.147 | +0.432 | yes | 161 | 77 | 288 |
 
-The static margin moves by 1 mV against the schematic. The write is 20 to 30 % slower with the wiring parasitics.
+The static margin moves by 1 mV against the schematic. With the wiring parasitics the write from the driver's input is 11 % slower at slow, the delay from the pin 34 % and the restore 19 %.
 
 ## Fan-out on one driver
 
@@ -126,15 +145,15 @@ Each entry gives whether every write flips, the worst time from the driver's inp
 
 | cells | slow | cold | sf_hot | sf_cold |
 |---|---|---|---|---|
-| 1 | yes / 196 / 380 | yes / 199 / 419 | yes / 156 / 299 | yes / 160 / 325 |
-| 2 | yes / 290 / 482 | yes / 292 / 529 | yes / 230 / 381 | yes / 234 / 414 |
-| 4 | yes / 487 / 715 | yes / 486 / 759 | yes / 393 / 582 | yes / 402 / 619 |
-| 8 | yes / 1398 / 1721 | yes / 1443 / 1795 | yes / 1125 / 1327 | yes / 1118 / 1358 |
-| 10 | yes / 2180 / 2515 | yes / 2199 / 2571 | yes / 1662 / 1863 | yes / 1597 / 1847 |
-| 11 | yes / 2649 late / 2989 | yes / 2640 late / 3022 | yes / 1973 / 2172 | yes / 1863 / 2117 |
-| 16 | yes / 5940 late / 6299 | yes / 5471 late / 5896 | yes / 4021 late / 4206 | yes / 3439 late / 3713 |
+| 1 | yes / 193 / 377 | yes / 195 / 416 | yes / 153 / 297 | yes / 157 / 321 |
+| 2 | yes / 281 / 475 | yes / 283 / 520 | yes / 224 / 375 | yes / 228 / 407 |
+| 4 | yes / 470 / 687 | yes / 469 / 733 | yes / 380 / 560 | yes / 391 / 599 |
+| 8 | yes / 1364 / 1668 | yes / 1410 / 1745 | yes / 1094 / 1281 | yes / 1087 / 1318 |
+| 10 | yes / 2125 / 2440 | yes / 2146 / 2502 | yes / 1616 / 1800 | yes / 1552 / 1793 |
+| 11 | yes / 2582 late / 2901 | yes / 2575 late / 2940 | yes / 1918 / 2100 | yes / 1811 / 2056 |
+| 16 | yes / 5779 late / 6116 | yes / 5325 late / 5732 | yes / 3904 late / 4067 | yes / 3339 late / 3606 |
 
-The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count in the table whose write passes Vm within 2.507 ns at every corner is the interim fan-out limit. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check it. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that at that count the time to the output is already 2.5 ns at slow, so the limit by delay will be lower.
+The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count in the table whose write passes Vm within 2.507 ns at every corner is the interim fan-out limit. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check it. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that at that count the time to the output is already 2.44 ns at slow and 2.50 ns at cold, so the limit by delay will be lower. The 13-site layout with the poly joins gave the same limit, with 2180 ps to Vm and 2515 ps to the output at 10 cells at slow.
 
 ### The cell's own output as the driver
 
@@ -142,15 +161,15 @@ In a ripple adder the pass sources of a stage are driven by the outputs of the s
 
 | cells | slow | cold | sf_hot | sf_cold |
 |---|---|---|---|---|
-| 1 | yes / 359 / 583 | yes / 391 / 647 | yes / 282 / 458 | yes / 300 / 493 |
-| 2 | yes / 418 / 652 | yes / 448 / 718 | yes / 330 / 516 | yes / 348 / 554 |
-| 4 | yes / 520 / 772 | yes / 550 / 845 | yes / 424 / 622 | yes / 442 / 669 |
-| 8 | yes / 721 / 999 | yes / 747 / 1087 | yes / 625 / 832 | yes / 644 / 901 |
-| 10 | yes / 828 / 1114 | yes / 848 / 1208 | yes / 736 / 942 | yes / 753 / 1020 |
-| 16 | yes / 1180 / 1470 | yes / 1170 / 1582 | yes / 1114 / 1299 | yes / 1102 / 1394 |
-| 32 | yes / 2303 / 2655 | yes / 2155 / 2680 | yes / 2367 / 2592 | yes / 2226 / 2552 |
+| 1 | yes / 355 / 571 | yes / 387 / 635 | yes / 278 / 448 | yes / 296 / 484 |
+| 2 | yes / 413 / 637 | yes / 443 / 704 | yes / 326 / 504 | yes / 342 / 543 |
+| 4 | yes / 511 / 751 | yes / 540 / 827 | yes / 415 / 604 | yes / 433 / 654 |
+| 8 | yes / 700 / 962 | yes / 725 / 1059 | yes / 604 / 800 | yes / 623 / 876 |
+| 10 | yes / 799 / 1067 | yes / 819 / 1174 | yes / 709 / 901 | yes / 725 / 989 |
+| 16 | yes / 1135 / 1404 | yes / 1119 / 1527 | yes / 1076 / 1247 | yes / 1064 / 1345 |
+| 32 | yes / 2236 / 2539 | yes / 2076 / 2570 | yes / 2295 / 2506 | yes / 2150 / 2466 |
 
-Both rails of the pair now switch together, as in the pair arrangement, so the restorers turn off early and the write stays within the bound up to 32 cells. The output inverter of xor2_cpl_1 matches inv_1, so its own output is not the binding driver. The times include the driving copy's own delay, which is why one cell takes 359 ps at slow here against 196 ps from inv_1. fa_srpl_1, whose outputs are held only by its latch, gets the same search.
+Both rails of the pair now switch together, as in the pair arrangement, so the restorers turn off early and the write stays within the bound up to 32 cells. The output inverter of xor2_cpl_1 matches inv_1, so its own output is not the binding driver. The times include the driving copy's own delay, which is why one cell takes 355 ps at slow here against 193 ps from inv_1. fa_srpl_1, whose outputs are held only by its latch, gets the same search.
 
 ### A second calculation of the write time
 
@@ -189,12 +208,12 @@ The figures above come from these runs on 8 cores, each with `--jobs` workers as
 | run | time |
 |---|---|
 | structure, levels and margin on the schematic, 6 workers | 0.4 min |
-| the same on the extracted netlist, 6 workers | 0.5 min |
 | restorer sweep with `--fresh`, 7 workers | 5.9 min |
-| fan-out search on inv_1, extracted, 6 workers | 6.4 min |
-| fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 5 workers | 1.5 min, with every count but 10 read from the run folders of an earlier search that was stopped at 64 cells |
+| structure, levels, margin and the fan-out search on inv_1, extracted, 6 workers | 6.1 min |
+| fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 4 workers | 7.2 min |
+| margin on each netlist of the layout comparison, 4 to 8 workers | 0.3 to 0.5 min each |
 
-The inv_1 search ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit.
+The schematic runs and the sweep date from before the layout change, which leaves the schematic as it was. The extracted runs are on the 12-site layout and ended with exit status 0. The first inv_1 search, on the 13-site layout, ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit, which the 12-site layout keeps.
 
 ## Open points
 
