@@ -350,3 +350,13 @@ def test_pins_in_port_order(tmp_path, inputs):
     cell = Cell(name=cases.NAME, family="case", inputs=inputs, outputs=["Y"], function={"Y": "A&B"})
     text = lef.write_lef(cases.write(tmp_path / "case.gds"), cell, tmp_path / "case.lef").read_text()
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == [*inputs, "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("key", ["gatpoly", "metal2"])
+def test_template_without_a_layer_fails(tmp_path, key):
+    path = cases.write(tmp_path / "case.gds")
+    text = lef.TEMPLATE.read_text()
+    template = tmp_path / "template.toml"
+    template.write_text("\n".join(line for line in text.splitlines() if not line.startswith(f"{key} =")))
+    with pytest.raises(lef.LefError, match=f"the layer table has no {key}"):
+        lef.write_lef(path, CASE_CELL, tmp_path / "case.lef", template=template)

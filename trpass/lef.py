@@ -12,6 +12,8 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 # Drawn routing layers above Metal1. The LEF carries Metal1 only, so a cell
 # that draws any of these is refused rather than given a LEF that misses its
 # obstructions and part of its antenna connectivity.
+DRAWN_LAYERS = ("activ", "gatpoly", "cont", "metal1", "metal1_text", "boundary")
+
 UPPER_LAYERS = {
     "via1": "Via1", "metal2": "Metal2", "via2": "Via2", "metal3": "Metal3",
     "via3": "Via3", "metal4": "Metal4", "via4": "Via4", "metal5": "Metal5",
@@ -67,6 +69,9 @@ def _template(path):
         layers = row_template.layers(data, path)
     except row_template.TemplateError as error:
         raise LefError(str(error)) from None
+    missing = [key for key in (*DRAWN_LAYERS, *UPPER_LAYERS) if key not in layers]
+    if missing:
+        raise LefError(f"{path}: the layer table has no {', '.join(missing)}")
     try:
         return {
             "site": str(data["site"]["name"]),
