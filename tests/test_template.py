@@ -153,9 +153,9 @@ def test_drawn_frame_matches_template(tmp_path):
 
 
 # TEMPLATE LIBRARY
-def run_macro(macro, tmp_path):
+def run_macro(macro, tmp_path, root=ROOT):
     env = dict(os.environ, KLAYOUT_PATH=str(Path(PDK_ROOT) / template.KIT / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-r", str(CASES / macro)]
+    command = ["klayout", "-zz", "-rd", f"root={root}", "-r", str(CASES / macro)]
     return subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
 
 
@@ -223,8 +223,6 @@ def test_garbled_layer_in_ruby_fails(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     path = tmp_path / "tech" / "template.toml"
     path.write_text(path.read_text().replace("metal1 = [8, 0]", "metal1 = [8.5, 0]"))
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(PDK_ROOT) / template.KIT / "libs.tech" / "klayout"))
-    command = ["klayout", "-zz", "-rd", f"root={tmp_path}", "-r", str(CASES / "missing_layer.rb")]
-    result = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
+    result = run_macro("missing_layer.rb", tmp_path, root=tmp_path)
     assert result.returncode != 0
     assert "layer metal1 in tech/template.toml is not [layer, datatype]" in result.stdout + result.stderr

@@ -217,29 +217,38 @@ def base_net(name):
     return name.split("__", 1)[0].upper()
 
 
+def subcircuit(path, name):
+    """The lines of subcircuit name in a netlist, from .subckt to .ends, as
+    (line number, fields, line), without blank and comment lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+    lines, inside, seen = [], False, False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            seen |= inside
+        if inside:
+            lines.append((number, fields, line))
+            if fields[0].lower() == ".ends":
+                inside = False
+    if not seen:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    return lines
+
+
 def extracted_devices(path, name, network):
     """Lines of subcircuit name in an extracted netlist, each MOS line with its schematic device.
 
     A device is matched by its kind, its gate net and the set of its channel nets.
     Returns (lines, matches) where matches[index] is the schematic device of line index.
     """
-    lines, matches, found, inside, seen = [], {}, set(), False, False
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == name
-            seen |= inside
-            if inside:
-                lines.append(line)
-            continue
-        if not inside:
-            continue
-        if fields[0].lower() == ".ends":
-            lines.append(line)
-            inside = False
-            continue
+    lines, matches, found = [], {}, set()
+    for _, fields, line in subcircuit(path, name):
         model = fields[5] if len(fields) > 5 else ""
         if fields[0][0] in "Xx" and model in MODELS:
             drain, gate, source = fields[1:4]
@@ -252,18 +261,13 @@ def extracted_devices(path, name, network):
             matches[len(lines)] = candidates[0]
             found.add(candidates[0].name)
         lines.append(line)
-    if not seen:
-        raise NetlistError(f"{path}: no subcircuit {name}")
     missing = sorted(dev.name for dev in network.devices if dev.name not in found)
     if missing:
         raise NetlistError(f"{path}: no extracted device for {', '.join(missing)}")
     return lines, matches
 
 
-# BOOLEAN FUNCTIONS
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
+# WIRING
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -280,37 +284,26 @@ def farads(text):
 def wiring_capacitance(path, name):
     """Wiring capacitance of each net of subcircuit name in an extracted netlist, in F,
     and the total. A capacitor between two nets counts for both of them."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: {error.strerror}") from None
-    nets, total, inside, seen = {}, 0.0, False, False
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
+    nets, total = {}, 0.0
+    for number, fields, line in subcircuit(path, name):
         if fields[0].startswith("+"):
             raise NetlistError(f"{path}:{number}: continuation lines are not read")
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == name
-            seen |= inside
+        if fields[0][0] not in "Cc":
             continue
-        if not inside:
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-        elif fields[0][0] in "Cc":
-            if len(fields) != 4:
-                raise NetlistError(f"{path}:{number}: capacitor line is not NAME NODE NODE VALUE: {line}")
-            value = farads(fields[3])
-            if value < 0:
-                raise NetlistError(f"{path}:{number}: negative capacitance {fields[3]}")
-            total += value
-            for net in {base_net(fields[1]), base_net(fields[2])}:
-                nets[net] = nets.get(net, 0.0) + value
-    if not seen:
-        raise NetlistError(f"{path}: no subcircuit {name}")
+        if len(fields) != 4:
+            raise NetlistError(f"{path}:{number}: capacitor line is not NAME NODE NODE VALUE: {line}")
+        value = farads(fields[3])
+        if value < 0:
+            raise NetlistError(f"{path}:{number}: negative capacitance {fields[3]}")
+        total += value
+        for net in {base_net(fields[1]), base_net(fields[2])}:
+            nets[net] = nets.get(net, 0.0) + value
     return nets, total
+
+
+# BOOLEAN FUNCTIONS
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
 def evaluate_function(text, levels):
