@@ -398,7 +398,7 @@ def test_wiring_capacitance_by_hand():
     nets, total = wiring_capacitance(CASES / "wiring.spice", "wiring_case_1")
     assert {net: round(value * 1e15, 6) for net, value in nets.items()} == {
         "N1": 0.8, "VSS": 0.5, "A": 0.5, "Y": 0.7, "VDD": 0.4}
-    assert total == pytest.approx(1.5e-15, rel=1e-9)
+    assert total == pytest.approx(1.5e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("line,message", [

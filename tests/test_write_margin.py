@@ -469,7 +469,7 @@ def test_single_rail_write_deck(decks, tmp_path, mode):
 
 
 def test_write_bound_is_kit_max_transition():
-    assert run.write_bound() == pytest.approx(2.5074e-9)
+    assert run.write_bound() == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
 
 
 def test_write_bound_missing_kit_fails(monkeypatch, tmp_path):
@@ -521,10 +521,10 @@ def test_judge_times(fights):
     result = run.judge(measured(fight, from_edge=140e-12, delay=67e-12, restore=340e-12,
                                 output=290e-12), VM, VDD, fight)
     assert result["flipped"]
-    assert result["from_edge"] == pytest.approx(140e-12)
-    assert result["delay"] == pytest.approx(67e-12)
-    assert result["restore"] == pytest.approx(340e-12)
-    assert result["to_output"] == pytest.approx(290e-12)
+    assert result["from_edge"] == pytest.approx(140e-12, rel=1e-9, abs=0)
+    assert result["delay"] == pytest.approx(67e-12, rel=1e-9, abs=0)
+    assert result["restore"] == pytest.approx(340e-12, rel=1e-9, abs=0)
+    assert result["to_output"] == pytest.approx(290e-12, rel=1e-9, abs=0)
 
 
 def test_judge_takes_latest_output(fights):
@@ -532,7 +532,7 @@ def test_judge_takes_latest_output(fights):
     for late in ("t_x", "t_x_n"):
         values = measured(fight, output=200e-12)
         values[late] = TDRV + 330e-12
-        assert run.judge(values, VM, VDD, fight)["to_output"] == pytest.approx(330e-12)
+        assert run.judge(values, VM, VDD, fight)["to_output"] == pytest.approx(330e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["vpeak", "tflip", "v_x", "v_x_n"])

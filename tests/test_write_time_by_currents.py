@@ -356,8 +356,8 @@ def test_write_time_of_constant_current():
     found = {"driver": 1e-15, "complement": 2e-15, "watched": 3e-15, "copy": 2e-15}
     estimate = write_time(flat_currents(115e-6, 5e-6), found, 10e-12, 0.28, 3)
     # 10 fC over 0.8 V, 100 uA net: 12.5 fF * 0.8 V / 100 uA = 100 ps
-    assert estimate["capacitance"] == pytest.approx(12.5e-15)
-    assert estimate["total"] == pytest.approx(110e-12, rel=1e-6)
+    assert estimate["capacitance"] == pytest.approx(12.5e-15, rel=1e-9, abs=0)
+    assert estimate["total"] == pytest.approx(110e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("dips", [(0.35, 0.6), (0.6, 0.35)])
