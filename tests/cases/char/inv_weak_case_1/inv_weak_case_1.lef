@@ -1,0 +1,8 @@
+VERSION 5.7 ;
+MACRO inv_weak_case_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SITE CoreSite ;
+END inv_weak_case_1
+END LIBRARY

@@ -1,0 +1,7 @@
+name = "inv_weak_case_1"
+family = "static CMOS"
+inputs = ["A"]
+outputs = ["X"]
+
+[function]
+X = "!A"

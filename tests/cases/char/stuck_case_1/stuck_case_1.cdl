@@ -1,0 +1,5 @@
+.SUBCKT stuck_case_1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 X A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 X A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,7 @@
+name = "stuck_case_1"
+family = "static CMOS"
+inputs = ["A"]
+outputs = ["X"]
+
+[function]
+X = "!A"
