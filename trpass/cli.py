@@ -139,3 +139,93 @@ def extract(root, name, pex):
     """Extract a cell with signoff into build/extracted/CELL.spice."""
     load_cell(root, name)
     signoff(root, ["extract", CONFIG, name])
+
+
+# CHARACTERISATION
+@main.command()
+@click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
+@click.option("--corner", "corners", multiple=True, required=True, help="typ, slow, ...; repeat for more")
+@click.option("--jobs", type=int, help="ngspice runs at once (default: one per core of this process)")
+@click.option("--fresh", is_flag=True, help="run every deck again")
+@click.option("--kit", default=KIT, show_default=True, help="process kit under PDK_ROOT")
+@click.pass_obj
+def char(root, cell_names, corners, jobs, fresh, kit):
+    """Characterise extracted cells and write the corner libraries under build/lib."""
+    from trpass.char.flow import characterise
+    from trpass.char.runner import CharError
+
+    try:
+        written = characterise(cell_names, corners, root, jobs=jobs, fresh=fresh, kit=kit, say=click.echo)
+    except CharError as error:
+        raise Failure(str(error)) from None
+    for path in written:
+        click.echo(f"wrote {path.relative_to(root)}")
+
+
+# VIEWS
+def source(root, path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(root))
+    except ValueError:
+        return str(path)
+
+
+@main.command()
+@click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
+@click.option("--lib", "library_path", type=click.Path(dir_okay=False, path_type=Path), default=None,
+              help="Liberty file  [default: build/lib/trpass_typ_1p20V_25C.lib]")
+@click.pass_obj
+def verilog(root, cell_names, library_path):
+    """Write the Verilog model of each cell from the typical Liberty into build/verilog."""
+    from trpass import verilog as models
+
+    library_path = library_path or root / "build" / "lib" / models.TYP
+    try:
+        library = models.Library(library_path)
+    except models.LibertyError as error:
+        raise Failure(str(error)) from None
+    for name in cell_names:
+        cell = load_cell(root, name)
+        out = build_dir(root, "verilog") / f"{cell.name}.v"
+        try:
+            models.write_model(cell, library, out, source(root, library_path))
+        except models.LibertyError as error:
+            raise Failure(str(error)) from None
+        click.echo(f"{cell.name}: {out.relative_to(root)}")
+
+
+@main.command()
+@click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
+@click.option("--lib-dir", type=click.Path(file_okay=False, path_type=Path), default=None,
+              help="folder of the corner libraries  [default: build/lib]")
+@click.pass_obj
+def datasheet(root, cell_names, lib_dir):
+    """Write the one-page datasheet of each cell into doc/datasheets."""
+    from trpass import datasheet as sheets
+    from trpass import template
+    from trpass import verilog as models
+
+    lib_dir = lib_dir or root / "build" / "lib"
+    lyp = pdk_root() / KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    try:
+        libraries = {"typ": models.Library(lib_dir / models.TYP), "slow": models.Library(lib_dir / models.SLOW)}
+    except models.LibertyError as error:
+        raise Failure(str(error)) from None
+    try:
+        site_width = float(template.load(root)["site"]["width"])
+    except (template.TemplateError, KeyError, TypeError, ValueError) as error:
+        raise Failure(f"{template_path(root)}: no site width ({error})") from None
+
+    for name in cell_names:
+        cell = load_cell(root, name)
+        files = {"lef": root / "lef" / f"{cell.name}.lef", "gds": root / "build" / "gds" / f"{cell.name}.gds",
+                 "cdl": cell.schematic}
+        labels = {key: source(root, path) for key, path in files.items()}
+        labels.update({corner: source(root, library.path) for corner, library in libraries.items()})
+        try:
+            out, picture = sheets.write(cell, libraries, files, labels, site_width, lyp,
+                                        root / "doc" / "datasheets")
+        except (sheets.DatasheetError, models.LibertyError) as error:
+            raise Failure(str(error)) from None
+        click.echo(f"{cell.name}: {out.relative_to(root)} {picture.relative_to(root)}")
