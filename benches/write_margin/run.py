@@ -12,7 +12,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
 
+import sta  # noqa: E402
 from trpass import cells, mismatch, spice  # noqa: E402
 from trpass.netlist import (Network, NetlistError, evaluate_function, extracted_devices,  # noqa: E402
                             wiring_capacitance)
@@ -710,6 +712,61 @@ def fanout_in_time(bench, corners, count, modes, copy_mode, bound):
     return flips and max(result["from_edge"] for result in results) <= bound
 
 
+class Comparison:
+    """One write at the slow corner: the transistor-level time from the driver's input to the
+    later output against STA's delay for the same net."""
+
+    def __init__(self, count, fight, mode, sta_delay, transistor):
+        self.count, self.fight, self.mode = count, fight, mode
+        self.sta_delay, self.transistor = sta_delay, transistor
+
+    @property
+    def error(self):
+        return None if self.transistor is None else sta.error(self.transistor, self.sta_delay)
+
+    @property
+    def within(self):
+        return self.transistor is not None and sta.within(self.transistor, self.sta_delay)
+
+
+def against_sta(bench, count, modes, copy_mode, library):
+    chosen = fanout_fights(bench.cell, bench.network)
+    flips, results = flips_everywhere(bench, ["slow"], chosen, modes, count - 1, copy_mode)
+    libraries = [spice.kit_file(*KIT_LIB.split("/")), library]
+    found = []
+    for (fight, mode), result in zip(itertools.product(chosen, modes), results):
+        folder = bench.folder("slow", f"sta_{fight.name}_{mode}_n{count}")
+        latest = sta.delay(bench.cell, fight, count, mode, libraries, folder, TRAMP)[0]
+        found.append(Comparison(count, fight, mode, latest,
+                                result["to_output"] if result["flipped"] else None))
+    return found
+
+
+def fanout_by_delay(bench, corners, count, modes, copy_mode, bound, library):
+    """The write in time at every corner, and at slow every delay within the limit of STA's.
+
+    The slow comparison runs first, so a count that fails it costs no other corner.
+    """
+    if not all(row.within for row in against_sta(bench, count, modes, copy_mode, library)):
+        return False
+    return fanout_in_time(bench, corners, count, modes, copy_mode, bound)
+
+
+def percent(fraction):
+    return "-" if fraction is None else f"{fraction * 100:+.1f} %"
+
+
+def sta_table(bench, counts, modes, copy_mode, library):
+    rows = []
+    for count in counts:
+        for row in against_sta(bench, count, modes, copy_mode, library):
+            rows.append([str(count), row.mode, row.fight.case.name, ps(row.sta_delay),
+                         ps(row.transistor), percent(row.error), "yes" if row.within else "NO"])
+    header = ["cells", "arrangement", "write", "STA (ps)", "transistor (ps)", "error",
+              f"within {sta.LIMIT * 100:.0f} %"]
+    return table(header, rows)
+
+
 def fanout_table(bench, corners, counts, modes, copy_mode, bound):
     rows = []
     for count in counts:
@@ -775,6 +832,9 @@ def main(argv=None):
                         help="tabulate these fan-outs without the search; the table gates nothing")
     parser.add_argument("--fanout-driver", choices=("inv_1", "cell"), default="inv_1",
                         help="inv_1 drivers, or the cell's own first output pair")
+    parser.add_argument("--against-sta", type=Path, metavar="LIB",
+                        help="our Liberty at the slow corner; the fan-out search then also holds "
+                             "the delay to the output within 10 %% of STA's")
     parser.add_argument("--copies", choices=list(COPY_MODES), default="load")
     parser.add_argument("--sigmas", type=float, default=mismatch.SIGMAS, help="offset in sigma")
     parser.add_argument("--window", type=float, default=WINDOW * 1e9, help="write window, ns")
@@ -797,6 +857,14 @@ def main(argv=None):
         parser.error(str(error))
     if args.schematic is not None and not args.schematic.is_file():
         parser.error(f"no schematic {args.schematic}")
+    if args.against_sta is not None:
+        if args.fanout_driver != "inv_1":
+            parser.error("--against-sta needs the inv_1 driver")
+        if args.corner and "slow" not in args.corner:
+            parser.error("--against-sta compares at the slow corner, which is not among the corners")
+        if not args.against_sta.is_file():
+            parser.error(f"no library {args.against_sta}")
+        sta.check_corner(args.against_sta, *spice.CORNERS["slow"][1:])
     network = Network.from_cell(cell, args.schematic)
     bound = write_bound()
 
@@ -880,13 +948,32 @@ def main(argv=None):
         say(f"Each copy has its outputs loaded by two inv_1, copies in the '{args.copies}' mode "
             f"({COPY_MODES[args.copies]}). {driver} Times run from the driver's input at 50 %; "
             f"the bound is the kit's max_transition of {bound * 1e12:.0f} ps.\n")
+        library = args.against_sta
+        if library is not None:
+            library = library.resolve()
+            say("The delay to the output is compared with STA at the slow corner only, because our "
+                "Liberty exists at typ and slow and slow is the only write-margin corner among "
+                f"them. OpenSTA reads the kit's slow library and {args.against_sta}, and times the "
+                "same net with the watched cell's outputs on ports, the held pins set by case "
+                f"analysis and a transition of {sta.SLEW_SPAN * TRAMP * 1e12:.0f} ps (20 % to "
+                "80 %) at each driver input. A write is within the limit when its time from the "
+                "driver's input at 50 % to the later output at 50 % differs from STA's by no more "
+                f"than {sta.LIMIT * 100:.0f} % of STA's.\n")
         if args.fanout_counts:
             counts = [int(count) for count in args.fanout_counts.split(",")]
         else:
             stated = stated_limit(cell)
-            limit = largest_count(lambda count: fanout_in_time(
-                bench, corners, int(round(count)), modes, args.copies, bound), args.fanout_cap)
-            say(f"largest fan-out whose write passes Vm within the bound at every corner: "
+            if library is None:
+                rule = "whose write passes Vm within the bound at every corner"
+                limit = largest_count(lambda count: fanout_in_time(
+                    bench, corners, int(round(count)), modes, args.copies, bound), args.fanout_cap)
+            else:
+                rule = ("whose write passes Vm within the bound at every corner and whose delay "
+                        f"at slow is within {sta.LIMIT * 100:.0f} % of STA's")
+                limit = largest_count(lambda count: fanout_by_delay(
+                    bench, corners, int(round(count)), modes, args.copies, bound, library),
+                    args.fanout_cap)
+            say(f"largest fan-out {rule}: "
                 f"{limit if limit else 'none'}{' (cap reached)' if limit == args.fanout_cap else ''}"
                 f", stated in the cell's description: {stated}\n")
             if not limit or limit < stated:
@@ -894,6 +981,9 @@ def main(argv=None):
             counts = sorted({1, 2, 4, 8, 16, limit or 1, (limit or 0) + 1})
         say(fanout_table(bench, corners, counts, modes, args.copies, bound))
         say()
+        if library is not None:
+            say(sta_table(bench, counts, modes, args.copies, library))
+            say()
     elapsed = time.monotonic() - started
     say(f"Run: `{' '.join(['benches/write_margin/run.py', *(argv or sys.argv[1:])])}`, "
         f"{elapsed / 60:.1f} min on {args.jobs} workers.")
@@ -906,6 +996,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, spice.SpiceError, NetlistError, ValueError, KeyError, OSError) as error:
+    except (MeasureError, spice.SpiceError, sta.StaError, NetlistError, ValueError, KeyError,
+            OSError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(2)

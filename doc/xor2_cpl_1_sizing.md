@@ -141,19 +141,49 @@ The static margin moves by 1 mV against the schematic. With the wiring parasitic
 
 One inv_1 drives the A pin of N cells and one drives their A_N pin, with B high in every cell, so every cell's restorer fights the same driver. The search writes A falling (N_X fought through MN0) and A rising (N_XN fought through MN2), in both driver arrangements, at every corner, on the extracted netlist. The watched cell carries the 3 sigma offsets of its own fight, and every copy has its pass device and its restorer both 3 sigma stronger. Of the three copy modes that the first search tried on the schematic (this one, the watched cell's offsets, and none), this one gave the lowest limit. This puts 3 sigma on every copy at once, which is pessimistic for independent cells.
 
-Each entry gives whether every write flips, the worst time from the driver's input at 50 % to the fought node at Vm, and the worst time from the same point to the output (X or X_N) at 50 %. The driver's input is an ideal 100 ps ramp (60 ps from 20 % to 80 %). The net holds the inv_1's output and N pins, and in the chain arrangement also the input of the inv_1 that makes A_N. A time marked late is past the kit's max_transition of 2.507 ns.
+The fan-out limit is the largest count for which every write flips and passes Vm within the kit's max_transition of 2.507 ns at every corner, and for which every delay from the driver's input to the cell's output at the slow corner is within 10 % of the delay that STA gives for the same net. The limit of xor2_cpl_1 is 4. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check the write at that count.
+
+Each entry below gives whether every write flips, the worst time from the driver's input at 50 % to the fought node at Vm, and the worst time from the same point to the output (X or X_N) at 50 %. The driver's input is an ideal 100 ps ramp (60 ps from 20 % to 80 %). The net holds the inv_1's output and N pins, and in the chain arrangement also the input of the inv_1 that makes A_N. A time marked late is past 2.507 ns.
 
 | cells | slow | cold | sf_hot | sf_cold |
 |---|---|---|---|---|
 | 1 | yes / 193 / 377 | yes / 195 / 416 | yes / 153 / 297 | yes / 157 / 321 |
 | 2 | yes / 281 / 475 | yes / 283 / 520 | yes / 224 / 375 | yes / 228 / 407 |
+| 3 | yes / 375 / 575 | yes / 375 / 626 | yes / 300 / 456 | yes / 304 / 495 |
 | 4 | yes / 470 / 687 | yes / 469 / 733 | yes / 380 / 560 | yes / 391 / 599 |
+| 5 | yes / 584 / 866 | yes / 620 / 922 | yes / 512 / 700 | yes / 531 / 745 |
+| 6 | yes / 795 / 1087 | yes / 840 / 1153 | yes / 678 / 867 | yes / 695 / 915 |
+| 7 | yes / 1055 / 1354 | yes / 1103 / 1428 | yes / 873 / 1061 | yes / 881 / 1107 |
 | 8 | yes / 1364 / 1668 | yes / 1410 / 1745 | yes / 1094 / 1281 | yes / 1087 / 1318 |
-| 10 | yes / 2125 / 2440 | yes / 2146 / 2502 | yes / 1616 / 1800 | yes / 1552 / 1793 |
-| 11 | yes / 2582 late / 2901 | yes / 2575 late / 2940 | yes / 1918 / 2100 | yes / 1811 / 2056 |
 | 16 | yes / 5779 late / 6116 | yes / 5325 late / 5732 | yes / 3904 late / 4067 | yes / 3339 late / 3606 |
 
-The binding case is the chain arrangement at slow and cold. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off. The largest count in the table whose write passes Vm within 2.507 ns at every corner is the interim fan-out limit. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check it. It is interim because characterisation sets the limit by delay, against STA on the same net with our Liberty. Note that at that count the time to the output is already 2.44 ns at slow and 2.50 ns at cold, so the limit by delay will be lower. The 13-site layout with the poly joins gave the same limit, with 2180 ps to Vm and 2515 ps to the output at 10 cells at slow.
+Every write in the table flips, and up to 8 cells every write passes Vm within 2.507 ns. The flip and the bound therefore leave the limit to the delay.
+
+### Delay against STA
+
+benches/write_margin/sta.py writes the bench's net as a Verilog netlist, with the bench's instance and net names, and OpenSTA 3.1.0 times it with the kit's slow library and our slow Liberty. X and X_N of the watched cell are also output ports, which add no load, so that each is a path endpoint. B and B_N are held by case analysis at the inputs of their inv_1, so only the arcs whose `when` condition holds with B high are timed. Each switching driver input gets a transition of 60 ps. STA's delay of a write is its latest arrival at the outputs that change, from the edge of the driver's input that makes the write. In the pair arrangement both driver inputs switch at time zero. The bench's delay is the time from the driver's input at 50 % to the later of X and X_N at 50 %.
+
+The comparison is made at the slow corner only, because our Liberty exists at typ and slow and slow is the only write-margin corner among them. A write is within the limit when the two delays differ by no more than 10 % of STA's, in either direction. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter.
+
+| cells | chain, A falls | chain, A rises | pair, A falls | pair, A rises |
+|---|---|---|---|---|
+| 1 | 374 / 339 / -9.2 % | 375 / 377 / +0.5 % | 295 / 299 / +1.3 % | 297 / 301 / +1.5 % |
+| 2 | 471 / 429 / -9.0 % | 475 / 475 / -0.0 % | 353 / 358 / +1.4 % | 357 / 361 / +1.3 % |
+| 3 | 570 / 544 / -4.6 % | 576 / 575 / -0.2 % | 410 / 420 / +2.5 % | 415 / 425 / +2.3 % |
+| 4 | 673 / 687 / +2.2 % | 674 / 673 / -0.2 % | 464 / 483 / +4.1 % | 472 / 490 / +3.8 % |
+| 5 | 776 / 866 / +11.6 % | 771 / 770 / -0.2 % | 519 / 546 / +5.3 % | 528 / 556 / +5.1 % |
+| 6 | 875 / 1087 / +24.2 % | 867 / 864 / -0.3 % | 573 / 610 / +6.4 % | 585 / 622 / +6.3 % |
+| 7 | 974 / 1354 / +39.0 % | 962 / 957 / -0.5 % | 628 / 673 / +7.2 % | 641 / 688 / +7.4 % |
+| 8 | 1071 / 1668 / +55.8 % | 1054 / 1047 / -0.7 % | 679 / 737 / +8.5 % | 694 / 755 / +8.8 % |
+| 16 | 1826 / 6116 / +234.9 % | 1773 / 1846 / +4.1 % | 1074 / 1223 / +13.8 % | 1103 / 1277 / +15.8 % |
+
+The binding write is A falling in the chain arrangement. STA adds about 100 ps for each cell, while from 5 cells the transistor-level delay grows faster, by 180 ps to 310 ps a cell. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off, which the Liberty, characterised on one cell, does not hold. The rising write in the chain arrangement stays within 1 % of STA up to 8 cells. In the pair arrangement both rails switch together, and the error grows slowly, to 8.8 % at 8 cells and past 10 % by 16.
+
+At 1 and 2 cells the falling write in the chain arrangement is 9.2 % and 9.0 % faster than STA, close to the lower edge. STA's latest path there runs through the inv_1 that makes A_N and the arc from A_N to X_N, 214 ps of the 374 ps at 1 cell, and that arc was characterised with both rails of the pair switching together.
+
+With N = 4, a pass-fed pin carries a fanout_load of 8 / 4 = 2.000. In OpenSTA 3.1.0, 4 such pins on one inv_1 meet the kit's max_fanout of 8 and 5 do not (`test_fanout_sta.py`). Note that the net of the chain arrangement also holds the input of the inv_1 that makes A_N, whose fanout_load is the kit's default of 1. With 4 cells on that net, OpenSTA reports a fanout of 9 against 8.
+
+The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it (sha256 beginning 396f238d). The search gave the limit and the rows for 1, 2, 4, 5, 8 and 16 cells.
 
 ### The cell's own output as the driver
 
@@ -189,7 +219,7 @@ The agreement is partly a cancellation. The estimate leaves out the lag of N_X b
 
 ## In signoff
 
-signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells.
+signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells. With the limit by delay of 4 cells, run alone the same way, the spec check took 16 s and 57 s of CPU, 0.95 core-minutes.
 
 ## Commands and run folders
 
@@ -202,6 +232,7 @@ Every command runs from the repository root, and each writes its tables and its 
 | restorer sweep and limit | `python benches/write_margin/run.py sweep --cell xor2_cpl_1` |
 | fan-out search on inv_1 | `python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice` |
 | fan-out on the cell's own output | the same with `--fanout-driver cell` |
+| fan-out search on inv_1 against STA | the fan-out search with `--against-sta build/lib/trpass_slow_1p08V_125C.lib` |
 
 The figures above come from these runs on 8 cores, each with `--jobs` workers as given:
 
@@ -211,11 +242,14 @@ The figures above come from these runs on 8 cores, each with `--jobs` workers as
 | restorer sweep with `--fresh`, 7 workers | 5.9 min |
 | structure, levels, margin and the fan-out search on inv_1, extracted, 6 workers | 6.1 min |
 | fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 4 workers | 7.2 min |
+| fan-out search on inv_1 against STA, extracted, `--runs build/bench/fanout_sta`, 2 workers | 5.9 min |
+| the same with `--fanout-counts 1,2,3,4,5,6,7,8`, 2 workers | 1.9 min |
+| the search again after the library was written anew, 2 workers | 0.2 min |
 | margin on each netlist of the layout comparison, 4 to 8 workers | 0.3 to 0.5 min each |
 
-The schematic runs and the sweep date from before the layout change, which leaves the schematic as it was. The extracted runs are on the 12-site layout and ended with exit status 0. The first inv_1 search, on the 13-site layout, ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit, which the 12-site layout keeps.
+The search against STA first ran on an earlier write of the library, and its STA column matched the later run's to the picosecond. That first run ended with exit status 1, because the description still stated the interim limit of 10, and the search again, with the description at 4, ended with exit status 0. The two later runs read the ngspice results from the run folders, so the counts run simulated only the writes that the search had not run (3, 6 and 7 cells). The schematic runs and the sweep date from before the layout change, which leaves the schematic as it was. The extracted runs are on the 12-site layout and ended with exit status 0. The first inv_1 search, on the 13-site layout, ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit, which the 12-site layout keeps.
 
 ## Open points
 
 - The offsets cover threshold mismatch only, and Vm is taken without mismatch in the output inverter. Both are small against a static margin of 0.43 V.
-- The fan-out limit is interim. Characterisation replaces it with the limit by delay, the largest count whose transistor-level delay from the driver's input to the output stays within 10 % of STA's for the same net.
+- The limit by delay covers the inv_1 driver. The cell's own output as the driver has no comparison with STA yet.
