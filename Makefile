@@ -5,7 +5,9 @@ CELLS := $(sort $(notdir $(wildcard cells/*)))
 RATIOED := $(sort $(notdir $(patsubst %/,%,$(dir $(shell grep -l '^\[fanout\]' cells/*/*.toml)))))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells views extracted bench publish signoff report test clean
+CORNERS := typ slow
+
+.PHONY: setup cells views extracted lib verilog datasheets bench publish signoff report test clean
 
 setup: $(VENV)/.installed
 
@@ -19,21 +21,37 @@ $(VENV)/.installed: pyproject.toml
 cells: setup
 	$(TRPASS) layout $(CELLS)
 
-views: cells
+views: cells lib verilog
 
 extracted: cells
 	signoff extract signoff/trpass.toml $(CELLS)
 
-# write margin and the fan-out search of every ratioed cell, on its extracted netlist
-bench: setup extracted
+# Liberty of every cell at every corner, from its extracted netlist
+lib: setup extracted
+	$(TRPASS) char $(CELLS) $(addprefix --corner ,$(CORNERS))
+
+verilog: lib
+	$(TRPASS) verilog $(CELLS)
+
+# datasheets read the committed views
+datasheets: setup
+	$(TRPASS) datasheet $(CELLS) --lib-dir lib
+
+# write margin and the fan-out search against STA of every ratioed cell, on its extracted netlist
+bench: setup extracted lib
 	for cell in $(RATIOED); do \
 		$(VENV)/bin/python benches/write_margin/run.py structure levels margin fanout \
-			--cell $$cell --netlist build/extracted/$$cell.spice || exit 1; \
+			--cell $$cell --netlist build/extracted/$$cell.spice \
+			--against-sta build/lib/trpass_slow_1p08V_125C.lib || exit 1; \
 	done
 
 # copy the built views over the committed ones
 publish: views
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	$(MAKE) datasheets
 
 signoff: views
 	signoff run signoff/trpass.toml
@@ -44,4 +62,4 @@ test: setup
 	$(VENV)/bin/python -m pytest -q
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/extracted build/bench
+	rm -rf build/gds build/lef build/signoff build/extracted build/bench build/char build/lib build/verilog

@@ -44,7 +44,7 @@ First review
      - Characterisation was estimated four to five times too low when each arc runs alone.
      - high
      - One ngspice run per rail pair, side state and edge measures every output, with a time step that follows the slew. The first full adder is timed before the others are drawn.
-     - ``.ci/run`` prints the time of each step (in place now). The characterisation time belongs to Characterisation and Central adders. Open.
+     - ``.ci/run`` prints the time of each step, and ``trpass char`` prints the core-minutes of each cell and corner. Both xor2 cells at typ and slow took 2.1 core-minutes, and 65 s on two cores ("Characterisation", section Run time). The first full adder is timed in Central adders. Open until then.
    * - 7
      - CI overran its hour on two cores once eight blocks were routed in it.
      - high
@@ -54,12 +54,12 @@ First review
      - A latch-driven output reaches the kit's 2.507 ns slew limit at about 110 fF, far inside the kit's 300 fF load index.
      - medium
      - Every output gets a ``max_capacitance`` at the slow-corner slew limit and a load index that ends there.
-     - Characterisation test that no table is read past ``max_capacitance``. Open until Characterisation.
+     - ``test_a_load_past_max_capacitance_is_refused``, ``test_a_table_is_not_read_past_its_index`` and ``test_weak_output_index_ends_at_its_max_capacitance`` (an inverter with a weak pMOS). xor2_cmos_1 is such an output (180.2 fF at slow). Closed.
    * - 9
      - Energy left out the charge that a pass-fed input draws through its driver, and a Liberty rise energy came out negative.
      - high
      - The study counts the supplies of the cell, its complement inverters and its input drivers. Liberty takes off only the load energy that the cell's own supplies delivered, and a negative entry is an error.
-     - Energy against a hand CV2, and a negative entry that must fail. Open until Characterisation.
+     - ``test_energy_of_a_known_capacitor_against_cv2``, ``test_energy_leaves_out_the_load`` and ``test_a_negative_energy_entry_is_an_error``. Liberty's part is closed. The study's count of the drivers' supplies is open until Comparison.
    * - 10
      - Building the BDD of f and of its complement as two graphs gives 20 and 16 devices, not the paper's 12 and 10.
      - medium
@@ -129,7 +129,7 @@ The second review worked five cases from the plan and the specification without 
      - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
      - high
      - The write-margin bench runs with one driver on N cells, with 3 sigma on every copy. The limit is stated once, in the cell's description, and goes into Liberty with the characterisation. fa_srpl_1 gets the same bench with its own outputs as drivers. Row W4 below replaced the 10 ns window of the first search with a bound on delay.
-     - The fan-out search of the write-margin bench ("xor2_cpl_1 sizing", section Fan-out on one driver). The Liberty limit and its block check are open until Characterisation and Routing, and the SRPL bench until Central adders.
+     - The fan-out search of the write-margin bench against STA ("xor2_cpl_1 sizing", section Fan-out on one driver), which gives xor2_cpl_1 a limit of 4 and a fanout_load of 2.000 on A and A_N. ``test_max_fanout_of_pass_fed_pins`` shows 4 such pins meeting the kit's max_fanout in OpenSTA and 5 failing. Two cases fail and stay open as misses on signoff/pending: ten pins of 0.800 sum past 8 in OpenSTA's single precision (``test_max_fanout_of_ten_pins``), and the chain arrangement's net, which also holds the complement inverter's input, is flagged at the stated limit (``test_max_fanout_of_the_chain_net``). The block check is open until Routing, and the SRPL bench until Central adders.
    * - S2
      - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.
      - high
@@ -149,7 +149,7 @@ The second review worked five cases from the plan and the specification without 
      - Liberty would count a latch's fight energy twice on a falling pass-fed pin, once in the output arc, whose energy comes from the supplies, and again in the pin's slew-dependent ``internal_power``.
      - medium
      - A pass-fed pin's ``internal_power`` holds only the energy that its driver delivers, the energy from the cell's own supply stays in the output arc, and the sum is checked against one full transition. This replaces the split of review row 13.
-     - Open until Characterisation (xor2_cpl_1's A and A_N fight its restorers too).
+     - ``test_pass_fed_energy_against_one_full_transition`` on xor2_cpl_1's schematic at typ, against a second simulation of A rising and falling again. At 39 fF on each output the sum of the Liberty entries is within 10 %. At 1 fF it lies 18 % above, because the pin's fall capacitance (charge over swing) holds the charge that the restorer took from the cell's own supply, and STA counts that again as the net's switching energy. That case is an xfail and the row miss:energy_light_load on signoff/pending. Open for xor2_cpl_1 at light loads and for fa_srpl_1.
 
 Review of the write-margin bench
 --------------------------------
@@ -184,7 +184,7 @@ A later review ran the write-margin bench of xor2_cpl_1 on copies of the first r
      - A fan-out limit set by a 10 ns window allowed 20 cells with an 8.5 ns write that STA never sees, and a bound at the kit's max_transition alone would still leave STA several times too fast.
      - high
      - The limit is set by delay (Characterisation). The bench's fan-out search reports, for each count, whether every write flips and the transistor-level time from the driver's input to Vm and to the output at each corner, with the driver's slew and the net's pins stated. Until characterisation compares it with STA, xor2_cpl_1 states an interim limit, the largest count whose write passes Vm within 2.507 ns. The write time was compared once with a calculation from the DC currents of the driver and the held-on restorers charging the measured pin capacitance.
-     - The fan-out search in ``make bench`` ("xor2_cpl_1 sizing", section Fan-out on one driver) and ``test_write_time_by_currents.py``. The comparison with STA is open until Characterisation (trpass:liberty).
+     - The fan-out search against STA in ``make bench`` ("xor2_cpl_1 sizing", section Delay against STA), with its tests in ``test_fanout_sta.py`` (the STA delay of one net against a hand interpolation of both libraries, and the 10 % bound just inside and just past), and ``test_write_time_by_currents.py``. The limit by delay is 4. Closed for xor2_cpl_1 with an inv_1 driver. The cell's own output as the driver has no comparison with STA yet.
    * - W5
      - The bench drove the pass sources only from inv_1, but in a ripple adder the carry input of a stage is the output of the stage before.
      - high

@@ -9,7 +9,15 @@ trpass is a small standard-cell library for the IHP SG13G2 kit and the Python to
 | xor2_cmos_1 | static CMOS | A B | X |
 | xor2_cpl_1 | CPL with output inverters and a cross-coupled pMOS restorer | A A_N B B_N | X X_N |
 
-Each cell lives in cells/CELL/ with its schematic (CELL.cdl), its KLayout layout macro (CELL.rb) and its description (CELL.toml). Everything else is built under build/. The committed LEF views in lef/ are what users take, and sign-off holds them equal to a fresh build.
+Each cell lives in cells/CELL/ with its schematic (CELL.cdl), its KLayout layout macro (CELL.rb) and its description (CELL.toml). Everything else is built under build/. The committed views are what users take, and sign-off holds the LEF, Liberty and Verilog equal to a fresh build.
+
+| view | path | made by |
+|---|---|---|
+| LEF abstract | lef/CELL.lef | `trpass layout` from the GDS |
+| Liberty, typ (mos_tt, 1.20 V, 25 C) | lib/trpass_typ_1p20V_25C.lib | `trpass char` from the extracted netlist |
+| Liberty, slow (mos_ss, 1.08 V, 125 C) | lib/trpass_slow_1p08V_125C.lib | `trpass char` from the extracted netlist |
+| Verilog model | verilog/CELL.v | `trpass verilog` from the typ Liberty |
+| datasheet | doc/datasheets/CELL.md | `trpass datasheet` from the committed views |
 
 The macros draw with the template library, layout/template.rb, which places the SG13_dev PCells and shared-diffusion strips, returns each device's contact columns and gate edges, and draws contacts, pins and the row frame. tech/template.toml holds the row template, measured again from the kit's cells by the tests, and the one table of GDS layers that the macros, the LEF writer and the tests read.
 
@@ -24,7 +32,7 @@ make report    # builds every cell and view, runs signoff and the write-margin b
 make test      # the project's own tests (pytest)
 ```
 
-`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, numpy and pytest from PyPI. `make publish` copies the built LEF over the committed copies. `make bench` extracts every cell and runs the write-margin bench of each ratioed cell (one with a `[fanout]` table in its description), with the fan-out search, on its extracted netlist.
+`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, lark, liberty-parser, numpy, sympy and pytest from PyPI. `make views` builds the GDS and LEF, extracts every cell and characterises it at typ and slow, and writes the Verilog. `make publish` copies the built LEF, Liberty and Verilog over the committed copies and writes the datasheets again. `make bench` extracts every cell and runs the write-margin bench of each ratioed cell (one with a `[fanout]` table in its description), with the fan-out search, on its extracted netlist.
 
 ## Command line
 
@@ -34,11 +42,16 @@ make test      # the project's own tests (pytest)
 | `trpass lef CELL` | writes build/lef/CELL.lef from build/gds/CELL.gds |
 | `trpass check CELL --drc --lvs` | runs `signoff run signoff/trpass.toml --only drc,lvs` and passes its output and exit status through |
 | `trpass extract CELL --pex magic` | runs `signoff extract signoff/trpass.toml CELL`, which writes build/extracted/CELL.spice |
+| `trpass char CELL... --corner typ --corner slow` | characterises build/extracted/CELL.spice with ngspice in folders under build/char/, prints the core-minutes of each cell and corner, and writes build/lib/trpass_CORNER.lib with every cell of the project |
+| `trpass verilog CELL...` | writes build/verilog/CELL.v from the typ Liberty |
+| `trpass datasheet CELL... --lib-dir lib` | writes doc/datasheets/CELL.md and its layout picture |
 
 ## Documents
 
 - "Design review" (doc/) holds the findings of the design reviews and the test or run that covers each.
 - "xor2_cpl_1 sizing" (doc/) gives the sizes of xor2_cpl_1 and the write-margin bench figures behind them.
+- "Characterisation" (doc/) describes how the Liberty tables are measured, with the run times.
+- The datasheets (doc/datasheets/) give one page for each cell.
 
 ## Benches
 

@@ -1,0 +1,54 @@
+<!-- Written by trpass datasheet from lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib. Do not edit. -->
+# xor2_cmos_1
+
+xor2_cmos_1 is a static CMOS cell. Two input inverters make A_N and B_N. The pull-down joins X to VSS through A or B_N in series with A_N or B, and the pull-up joins VDD to X through A or B in series with A_N or B_N, 12 transistors in all.
+
+## Function
+
+| output | function |
+|---|---|
+| X | `A ^ B` |
+
+## Pins
+
+| pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load |
+|---|---|---|---|---|---|---|
+| A | input | 6.58 | 6.64 | 6.35 | 6.41 |  |
+| B | input | 6.13 | 6.13 | 5.90 | 5.89 |  |
+| X | output |  |  |  |  |  |
+
+## Size
+
+| transistors | width (um) | height (um) | area (um2) | sites of 0.48 um |
+|---|---|---|---|---|
+| 12 | 3.84 | 3.78 | 14.5152 | 8 |
+
+![xor2_cmos_1 layout](xor2_cmos_1.png)
+
+## Timing and energy
+
+Each figure is the worst over the arcs of its output and edge, read at the second slew and the second load of the tables, an input slew of 0.0966 ns and a load of 0.01443 pF at both corners. The pin beside it is the related pin of that arc, or of every arc that ties.
+
+| output | edge | corner | delay (ps) | pin | output slew (ps) | pin | internal energy (fJ) | pin |
+|---|---|---|---|---|---|---|---|---|
+| X | rise | typ | 183.2 | A | 166.7 | A | 7.63 | A |
+| X | rise | slow | 273.7 | A | 257.3 | B | 6.14 | A |
+| X | fall | typ | 156.2 | A | 115.3 | B | 8.92 | A |
+| X | fall | slow | 235.4 | A | 188.4 | B | 7.12 | A |
+
+## Leakage
+
+| state | typ (nW) | slow (nW) |
+|---|---|---|
+| `!A&!B` | 0.254 | 1.154 |
+| `!A&B` | 0.224 | 0.824 |
+| `A&!B` | 0.176 | 0.794 |
+| `A&B` | 0.281 | 2.086 |
+| cell mean | 0.233 | 1.215 |
+
+## Sources
+
+- Capacitance, timing, energy and leakage: lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib, written by `trpass char xor2_cmos_1 --corner typ --corner slow` on build/extracted/xor2_cmos_1.spice from `signoff extract`.
+- Size: lef/xor2_cmos_1.lef, the LEF from `trpass layout xor2_cmos_1`.
+- Transistor count: cells/xor2_cmos_1/xor2_cmos_1.cdl.
+- Layout picture: build/gds/xor2_cmos_1.gds from `trpass layout xor2_cmos_1`, drawn with the kit's layer properties.

@@ -1,0 +1,64 @@
+<!-- Written by trpass datasheet from lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib. Do not edit. -->
+# xor2_cpl_1
+
+xor2_cpl_1 is a CPL cell. Four nMOS pass devices gated by B and B_N pass A or A_N onto the inner nodes N_X and N_XN, and an inverter on each inner node drives X and X_N. A cross-coupled pair of small pMOS devices pulls the high inner node up to VDD, 10 transistors in all.
+
+## Function
+
+| output | function |
+|---|---|
+| X | `A ^ B` |
+| X_N | `!(A ^ B)` |
+
+The function holds only while every rail pair (A and A_N, B and B_N) is complementary. The Verilog model drives every output to x otherwise.
+
+## Pins
+
+| pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load |
+|---|---|---|---|---|---|---|
+| A | input | 4.76 | 9.35 | 4.66 | 9.27 | 2 |
+| A_N | input | 5.20 | 9.73 | 5.10 | 9.66 | 2 |
+| B | input | 3.15 | 3.15 | 3.08 | 3.08 |  |
+| B_N | input | 2.80 | 2.80 | 2.73 | 2.73 |  |
+| X | output |  |  |  |  |  |
+| X_N | output |  |  |  |  |  |
+
+## Size
+
+| transistors | width (um) | height (um) | area (um2) | sites of 0.48 um |
+|---|---|---|---|---|
+| 10 | 5.76 | 3.78 | 21.7728 | 12 |
+
+![xor2_cpl_1 layout](xor2_cpl_1.png)
+
+## Timing and energy
+
+Each figure is the worst over the arcs of its output and edge, read at the second slew and the second load of the tables, an input slew of 0.0966 ns and a load of 0.0234 pF at both corners. The pin beside it is the related pin of that arc, or of every arc that ties.
+
+| output | edge | corner | delay (ps) | pin | output slew (ps) | pin | internal energy (fJ) | pin |
+|---|---|---|---|---|---|---|---|---|
+| X | rise | typ | 150.2 | A A_N | 103.7 | B B_N | 3.85 | B |
+| X | rise | slow | 211.5 | A A_N | 160.7 | B B_N | 3.02 | B |
+| X | fall | typ | 227.0 | B B_N | 102.7 | A A_N | 4.09 | B |
+| X | fall | slow | 350.5 | B B_N | 168.9 | A A_N | 3.20 | B |
+| X_N | rise | typ | 150.1 | A A_N | 103.6 | B B_N | 4.09 | B |
+| X_N | rise | slow | 211.4 | A A_N | 160.6 | B B_N | 3.20 | B |
+| X_N | fall | typ | 227.8 | B B_N | 102.8 | A A_N | 3.85 | B |
+| X_N | fall | slow | 352.0 | B B_N | 169.1 | A A_N | 3.02 | B |
+
+## Leakage
+
+| state | typ (pW) | slow (pW) |
+|---|---|---|
+| `!A&A_N&!B&B_N` | 186.7 | 918.6 |
+| `!A&A_N&B&!B_N` | 186.7 | 918.6 |
+| `A&!A_N&!B&B_N` | 186.7 | 918.6 |
+| `A&!A_N&B&!B_N` | 186.7 | 918.6 |
+| cell mean | 186.7 | 918.6 |
+
+## Sources
+
+- Capacitance, timing, energy and leakage: lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib, written by `trpass char xor2_cpl_1 --corner typ --corner slow` on build/extracted/xor2_cpl_1.spice from `signoff extract`.
+- Size: lef/xor2_cpl_1.lef, the LEF from `trpass layout xor2_cpl_1`.
+- Transistor count: cells/xor2_cpl_1/xor2_cpl_1.cdl.
+- Layout picture: build/gds/xor2_cpl_1.gds from `trpass layout xor2_cpl_1`, drawn with the kit's layer properties.
