@@ -101,12 +101,12 @@ def test_figures_equal_the_liberty_values(project):
     assert "an input slew of 0.0966 ns and a load of 0.0234 pF at both corners" in text
     assert rows(text, "Function") == [["X", "`(A^B)`"], ["X_N", "`!(A^B)`"]]
     assert rows(text, "Pins") == [
-        ["A", "input", "2.00", "2.10", "2.20", "2.31", "1"],
-        ["A_N", "input", "2.20", "2.30", "2.42", "2.53", "1"],
-        ["B", "input", "3.00", "3.10", "3.30", "3.41", ""],
-        ["B_N", "input", "3.20", "3.30", "3.52", "3.63", ""],
-        ["X", "output", "", "", "", "", ""],
-        ["X_N", "output", "", "", "", "", ""],
+        ["A", "input", "2.00", "2.10", "2.20", "2.31", "1", ""],
+        ["A_N", "input", "2.20", "2.30", "2.42", "2.53", "1", ""],
+        ["B", "input", "3.00", "3.10", "3.30", "3.41", "", ""],
+        ["B_N", "input", "3.20", "3.30", "3.52", "3.63", "", ""],
+        ["X", "output", "", "", "", "", "", "300.0"],
+        ["X_N", "output", "", "", "", "", "", "310.0"],
     ]
     assert rows(text, "Size") == [["10", "5.76", "3.78", "21.7728", "12"]]
     assert "| state | typ (nW) | slow (nW) |" in text

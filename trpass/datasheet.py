@@ -70,10 +70,12 @@ def pins(cell, found):
                 row.append(fixed(liberty.number(group, key, f"{corner.where} pin {pin}") * 1000, 2))
         group = liberty.subgroup(found[0].group, "pin", found[0].where, pin)
         fanout = liberty.number(group, "fanout_load", f"{found[0].where} pin {pin}", required=False)
-        row.append("" if fanout is None else f"{fanout:g}")
+        row += ["" if fanout is None else f"{fanout:g}", ""]
         rows.append(row)
     for pin in cell.outputs:
-        rows.append([pin, "output", *[""] * (2 * len(found) + 1)])
+        group = liberty.subgroup(found[0].group, "pin", found[0].where, pin)
+        limit = liberty.number(group, "max_capacitance", f"{found[0].where} pin {pin}")
+        rows.append([pin, "output", *[""] * (2 * len(found) + 1), fixed(limit * 1000, 1)])
     return rows
 
 
@@ -263,7 +265,7 @@ def page(cell, libraries, files, labels, site_width):
     header = ["pin", "direction"]
     for corner in CORNERS:
         header += [f"rise capacitance {corner} (fF)", f"fall capacitance {corner} (fF)"]
-    text += table_lines([*header, "fanout_load"], pin_rows)
+    text += table_lines([*header, "fanout_load", "max_capacitance (fF)"], pin_rows)
     text += [""]
 
     text += ["## Size", ""]

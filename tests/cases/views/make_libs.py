@@ -155,7 +155,7 @@ def cell(name, corner):
 
     for output, function in functions.items():
         lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
-                  "      max_capacitance : 0.3;"]
+                  f"      max_capacitance : {0.31 if output.endswith('_N') else 0.3};"]
         for arc_output, related, when, sense, rise, fall in arc_list:
             if arc_output != output:
                 continue

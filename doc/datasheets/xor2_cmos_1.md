@@ -11,11 +11,11 @@ xor2_cmos_1 is a static CMOS cell. Two input inverters make A_N and B_N. The pul
 
 ## Pins
 
-| pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load |
-|---|---|---|---|---|---|---|
-| A | input | 6.58 | 6.64 | 6.35 | 6.41 |  |
-| B | input | 6.13 | 6.13 | 5.90 | 5.89 |  |
-| X | output |  |  |  |  |  |
+| pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load | max_capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| A | input | 6.58 | 6.64 | 6.35 | 6.41 |  |  |
+| B | input | 6.13 | 6.13 | 5.90 | 5.89 |  |  |
+| X | output |  |  |  |  |  | 180.2 |
 
 ## Size
 
