@@ -353,12 +353,13 @@ def test_a_library_is_not_written_from_a_stale_model(typical, tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(root, copy, ignore=shutil.ignore_patterns("probe", "A_*"))
     flow.write(corner("typ"), copy)
-    netlist = copy / "build" / "extracted" / "buf_case_1.spice"
-    original = netlist.read_text()
-    netlist.write_text(original + "* changed\n")
-    with pytest.raises(CharError, match="not of the netlist"):
-        flow.write(corner("typ"), copy)
-    netlist.write_text(original)
+    for source in (copy / "build" / "extracted" / "buf_case_1.spice", copy / "build" / "lef" / "buf_case_1.lef",
+                   copy / "cells" / "buf_case_1" / "buf_case_1.toml", copy / "cells" / "buf_case_1" / "buf_case_1.cdl"):
+        original = source.read_text()
+        source.write_text(original + "\n")
+        with pytest.raises(CharError, match=f"older than .*{source.name}"):
+            flow.write(corner("typ"), copy)
+        source.write_text(original)
     model = json.loads((copy / "build" / "char" / "inv_weak_case_1" / "typ" / "model.json").read_text())
     assert model["corner"] == "typ"
     shutil.rmtree(copy / "build" / "char" / "inv_weak_case_1")

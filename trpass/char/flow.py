@@ -44,6 +44,19 @@ def fanout_load(cell):
     return math.floor(MAX_FANOUT * 1000 / limit) / 1000
 
 
+def sources(cell, root):
+    """{file: sha256} of everything a model is made from, so that a library is never written from an old one."""
+    root = Path(root)
+    paths = [root / "build" / "extracted" / f"{cell.name}.spice", root / "build" / "lef" / f"{cell.name}.lef",
+             cell.folder / f"{cell.name}.toml", cell.schematic]
+    found = {}
+    for path in paths:
+        if not path.is_file():
+            raise CharError(f"{cell.name}: no {path}")
+        found[str(path.relative_to(root))] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
 class Job:
     """One cell's runs, in folders under build/char/CELL."""
 
@@ -53,7 +66,11 @@ class Job:
         if not self.netlist.is_file():
             raise CharError(f"{cell.name}: no {self.netlist}; run signoff extract first")
         self.ports = netlist_ports(cell, self.netlist)
-        self.digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()
+        self.sources = sources(cell, root)
+        try:
+            self.pass_fed = Network.from_cell(cell).pass_fed_pins
+        except NetlistError as error:
+            raise CharError(f"{cell.name}: {error}") from None
         self.folder = self.root / "build" / "char" / cell.name
         self.runs = timing.runs(cell)
         self.seconds = {}
@@ -119,7 +136,7 @@ def reached(step, slew):
 
 
 def next_load(history):
-    """A secant step towards max_transition, rounded down to 0.1 fF."""
+    """A secant step towards max_transition, rounded down to 1 aF."""
     if len(history) == 1:
         load, slew = history[0]
         guess = load * timing.MAX_TRANSITION / slew
@@ -128,7 +145,7 @@ def next_load(history):
         if slew_b == slew_a:
             raise CharError(f"the slew does not move with the load between {load_a} and {load_b} pF")
         guess = load_b + (timing.MAX_TRANSITION - slew_b) * (load_b - load_a) / (slew_b - slew_a)
-    return max(timing.LOADS[0] * 2, math.floor(guess * 1e4) / 1e4)
+    return max(timing.LOADS[0] * 2, math.floor(guess * 1e6) / 1e6)
 
 
 def grid(job, limits):
@@ -154,7 +171,7 @@ def model(job, corner, limits, results, leaks, area):
     points, indexes = grid(job, limits)
     count = len(timing.LOADS)
     shape = (len(slews), count)
-    pass_fed = Network.from_cell(cell).pass_fed_pins
+    pass_fed = job.pass_fed
     caps = capacitance.capacitances(cell, results, vdd)
     energies = power.pin_energy(cell, results, vdd, pass_fed, slews) if pass_fed else {}
     pins = {}
@@ -202,7 +219,7 @@ def model(job, corner, limits, results, leaks, area):
             if related in [pin for pin, _ in cell.rail_pairs]:
                 outputs[output]["power"].append({"related": related, "when": arc["when"], **energy})
     leakage = [{"when": power.when(state, cell.inputs), "value": watts * 1e12} for state, watts in leaks]
-    return {"cell": cell.name, "corner": corner.name, "netlist": job.digest, "area": area,
+    return {"cell": cell.name, "corner": corner.name, "sources": job.sources, "area": area,
             "slews": slews, "shape": list(shape), "pins": pins, "outputs": outputs, "leakage": leakage}
 
 
@@ -274,9 +291,13 @@ def write(corner, root):
         if not path.is_file():
             raise CharError(f"{name} has no model at {corner.name}; run trpass char {name} --corner {corner.name}")
         found = json.loads(path.read_text())
-        netlist = root / "build" / "extracted" / f"{name}.spice"
-        if not netlist.is_file() or hashlib.sha256(netlist.read_bytes()).hexdigest() != found["netlist"]:
-            raise CharError(f"{name}: the model at {corner.name} is not of the netlist {netlist}; characterise it again")
+        try:
+            now = sources(library_cells.load(name, root), root)
+        except library_cells.CellError as error:
+            raise CharError(str(error)) from None
+        changed = [file for file, digest in now.items() if found.get("sources", {}).get(file) != digest]
+        if changed:
+            raise CharError(f"{name}: the model at {corner.name} is older than {', '.join(changed)}; characterise it again")
         models.append(found)
     out = root / "build" / "lib" / f"{corner.library}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)

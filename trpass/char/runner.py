@@ -1,5 +1,8 @@
+import hashlib
+import math
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +11,7 @@ from trpass import spice
 from trpass.template import KIT
 
 MODELS = "cornerMOSlv.lib"
+VERSION = "45"
 MARK = "trpass"
 OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 ERROR = re.compile(r"^\s*(error|fatal)|\berror:|aborted|out of interval|no such variable|could not find",
@@ -59,9 +63,25 @@ class Setup:
         self.models = folder / "libs.tech" / "ngspice" / "models" / MODELS
         if not self.models.is_file():
             raise CharError(f"no model file {self.models}")
+        self.version = ngspice_version()
+        # a run folder is read again only for the same kit and the same ngspice
+        self.identity = "\n".join([str(self.models), hashlib.sha256(self.models.read_bytes()).hexdigest(),
+                                   self.version]) + "\n"
 
     def environment(self):
         return dict(os.environ, PDK_ROOT=str(self.pdk_root), PDK=self.kit)
+
+
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    found = re.search(r"ngspice-(\d+)", result.stdout + result.stderr)
+    if not found or found.group(1) != VERSION:
+        banner = (result.stdout + result.stderr).strip().splitlines()
+        raise CharError(f"the characteriser needs ngspice-{VERSION}, and ngspice -v says "
+                        f"{' '.join(banner[:2]) or 'nothing'}")
+    return found.group(0)
 
 
 @dataclass
@@ -77,7 +97,7 @@ def run(setup, folder, deck, netlist, fresh=False):
     """
     folder = Path(folder)
     inputs = {".spiceinit": setup.spiceinit.read_text(), "cell.spice": Path(netlist).read_text(),
-              "deck.sp": deck}
+              "deck.sp": deck, "kit": setup.identity}
     log = folder / "ngspice.log"
     times = folder / "seconds"
     if not fresh and log.is_file() and times.is_file() and all(
@@ -121,6 +141,8 @@ def parse(text, where="ngspice"):
             value = float(fields[2])
         except ValueError:
             raise CharError(f"{where}: line {number} cannot be read: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise CharError(f"{where}: line {number} holds no finite figure: {line.strip()}")
         if fields[1] == "done":
             done = True
             continue

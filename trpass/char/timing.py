@@ -221,7 +221,8 @@ def measured(cell, run, corner, points, values, where, probe=False):
         drawn = -vdd * (value("q_vdd") - value("i_vdd") * stop)
         returned = vdd * (value("q_vss") - value("i_vss") * stop)
         energy = (drawn + returned) / 2 - sum(loads[output] * 1e-12 * vdd ** 2 / 2 for output, _ in run.switching)
-        if energy < 0:
+        # a run in which no output switches makes no table entry, and VDD may take back gate charge there
+        if energy < 0 and run.switching:
             raise CharError(f"{where}: point {number}: the internal energy is negative "
                             f"({energy * 1e15:.4g} fJ); VDD gave {drawn * 1e15:.4g} fJ and VSS took "
                             f"{returned * 1e15:.4g} fJ")
