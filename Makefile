@@ -43,6 +43,9 @@ bench: setup extracted lib
 		$(VENV)/bin/python benches/write_margin/run.py structure levels margin fanout \
 			--cell $$cell --netlist build/extracted/$$cell.spice \
 			--against-sta build/lib/trpass_slow_1p08V_125C.lib || exit 1; \
+		$(VENV)/bin/python benches/write_margin/run.py fanout --fanout-driver cell \
+			--cell $$cell --netlist build/extracted/$$cell.spice \
+			--against-sta build/lib/trpass_slow_1p08V_125C.lib || exit 1; \
 	done
 
 # copy the built views over the committed ones

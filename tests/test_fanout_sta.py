@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from trpass import ROOT, cells, spice
+from trpass.cells import Cell
 from trpass.char import flow
 from trpass.netlist import Network
 
@@ -94,10 +95,69 @@ def test_netlist_ports(cell, mode, inputs):
 
 
 def test_netlist_of_another_arrangement_fails(cell):
-    with pytest.raises(ValueError, match="cell"):
+    with pytest.raises(ValueError, match="no STA netlist for the 'ring'"):
+        sta.verilog(cell, 2, "ring")
+    with pytest.raises(ValueError, match="needs the written pin"):
         sta.verilog(cell, 2, "cell")
+    with pytest.raises(ValueError, match="no input pair with C"):
+        sta.verilog(cell, 2, "cell", "C")
     with pytest.raises(ValueError, match="fan-out of 0"):
         sta.verilog(cell, 0, "chain")
+
+
+# CELL'S OWN OUTPUT AS THE DRIVER
+
+def driving(cell, fight):
+    pin = fight.case.pin
+    return run.driving_cell(cell, fight.case.start[pin], fight.case.end[pin])
+
+
+def cell_deck(cell, network, fight, count):
+    return run.dut_lines(cell, network, "cell", fight, copies=count - 1, copy_offsets={},
+                         driver_pin=driving(cell, fight).pin)
+
+
+@pytest.mark.parametrize("name", ["afall_b1", "arise_b1"])
+@pytest.mark.parametrize("count", [1, 3])
+def test_cell_netlist_is_the_bench_net(cell, network, fights, name, count):
+    deck = deck_instances(cell_deck(cell, network, fights[name], count), cell, network)
+    assert verilog_instances(sta.verilog(cell, count, "cell", "A")) == deck
+    assert deck["XDRV"] == ("xor2_cpl_1", {"A": "drv_a", "A_N": "drv_a_n", "B": "drv_b",
+                                           "B_N": "drv_b_n", "X": "a", "X_N": "a_n"})
+    assert [instance for instance in deck if instance.startswith(("XLDRV", "XDA"))] == []
+
+
+def test_cell_netlist_ports(cell):
+    text = sta.verilog(cell, 2, "cell", "A")
+    assert text.splitlines()[:3] == ["module fanout_net (b_in, drv_a_in, drv_b_in, x, x_n);",
+                                     "  input b_in, drv_a_in, drv_b_in;", "  output x, x_n;"]
+
+
+def test_bench_times_the_cell_driver_from_its_inverter_input(cell, network, fights):
+    deck = cell_deck(cell, network, fights["afall_b1"], 2)
+    assert ".meas tran tdrv when v(drv_a_in)={vdd/2} cross=1 td={tedge}" in deck
+    assert "XDDRV_A drv_a drv_a_in vdd 0 sg13g2_inv_1_off dn={dn_drv_a} dp={dp_drv_a}" in deck
+
+
+# A made-up cell with a third output Y beside the pair X, X_N that drives the written pair.
+def third_output_cell():
+    made = Cell(name="xor2y_cpl_1", family="CPL", inputs=["A", "A_N", "B", "B_N"],
+                outputs=["X", "X_N", "Y"],
+                function={"X": "A ^ B", "X_N": "!(A ^ B)", "Y": "!(A ^ B)"})
+    return made, Network.from_cell(made, CASES / "xor2y_cpl_1.cdl")
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_cell_netlist_with_a_third_output(count):
+    made, network = third_output_cell()
+    fight = next(fight for fight in run.fanout_fights(made, network)
+                 if fight.case.name == "afall_b1")
+    deck = deck_instances(cell_deck(made, network, fight, count), made, network)
+    assert verilog_instances(sta.verilog(made, count, "cell", "A")) == deck
+    assert deck["XDRV"][1]["Y"] == "drv_y"
+    assert deck["X1"][1]["Y"] == "y"
+    assert {name: pins["A"] for name, (kind, pins) in deck.items()
+            if name.startswith("XLDRV")} == {"XLDRVY0": "drv_y", "XLDRVY1": "drv_y"}
 
 
 # EDGES
@@ -114,6 +174,35 @@ def test_netlist_of_another_arrangement_fails(cell):
 ])
 def test_stimulus(cell, fights, name, mode, starts, ends, held):
     assert sta.stimulus(cell, fights[name], mode) == (starts, ends, held)
+
+
+# The driving copy makes X of X1's A: A falling comes from the copy's A rising with B high.
+@pytest.mark.parametrize("name,starts,ends", [
+    ("afall_b1", [("drv_a_in", "fall")], [("x", "rise"), ("x_n", "fall")]),
+    ("arise_b1", [("drv_a_in", "rise")], [("x", "fall"), ("x_n", "rise")]),
+])
+def test_stimulus_of_cell_driver(cell, fights, name, starts, ends):
+    fight = fights[name]
+    assert sta.stimulus(cell, fight, "cell", driving(cell, fight)) == (
+        starts, ends, {"b_in": 0, "drv_b_in": 0})
+
+
+def test_stimulus_of_cell_driver_needs_its_transition(cell, fights):
+    with pytest.raises(ValueError, match="needs the driving copy's transition"):
+        sta.stimulus(cell, fights["afall_b1"], "cell")
+
+
+def test_held_ports_of_cell_driver_match_bench_levels(cell, fights):
+    for fight in fights.values():
+        driver = driving(cell, fight)
+        params = dict(line[len(".param "):].split("=") for line in run.case_lines(
+            cell, fight.case.start, fight.case.end, driver_case=(driver.start, driver.end)))
+        starts, ends, held = sta.stimulus(cell, fight, "cell", driver)
+        assert held == {"b_in": 1 - int(float(params["b0"])),
+                        "drv_b_in": 1 - int(float(params["drv_b0"]))}
+        assert (params["b0"], params["drv_b0"]) == (params["b1"], params["drv_b1"])
+        assert starts == [("drv_a_in", sta.edge(1 - int(float(params["drv_a0"])),
+                                                1 - int(float(params["drv_a1"]))))]
 
 
 def test_held_ports_match_bench_levels(cell, fights):
@@ -241,6 +330,134 @@ def test_delay_grows_with_count(cell, fights, tmp_path, mode, name):
     assert 0 < delays[0] < delays[1] < delays[2]
 
 
+# The cell arrangement at one cell, A of X1 falling: the driving copy's A rises with B high.
+# Columns 1 and 10 fF of the case library's rows 0.02, 0.2 and 2 ns, for B high
+CASE_ROWS = (0.02, 0.2, 2.0)
+CELL_A_X_RISE = ((0.1, 0.16), (0.2, 0.26), (0.9, 0.96))
+CELL_A_N_X_RISE = ((0.12, 0.18), (0.22, 0.28), (0.92, 0.98))
+CELL_A_X_FALL = ((0.08, 0.12), (0.18, 0.22), (0.8, 0.84))
+CELL_A_N_X_FALL = ((0.09, 0.13), (0.19, 0.23), (0.81, 0.85))
+CELL_RISE_TRANSITION = ((0.05, 0.1), (0.1, 0.15), (0.5, 0.55))
+CELL_FALL_TRANSITION = ((0.04, 0.08), (0.08, 0.12), (0.4, 0.45))
+LOW_B_TRANSITION = ((0.5, 0.6), (0.6, 0.7), (1.0, 1.1))     # every arc of B low, both edges
+
+
+def case_lookup(slew, load, values):
+    upper = 1 if slew <= CASE_ROWS[1] else 2
+    return bilinear(slew, load, CASE_ROWS[upper - 1:upper + 1], CASE_LOADS,
+                    values[upper - 1:upper + 1])
+
+
+def cell_driver_by_hand(low_b_slews):
+    """Arrivals at X (rising) and X_N (falling) of X1, in ns.
+
+    The driving copy's A and A_N move one after the other, so each output of the copy
+    arrives by the later of its two arcs. Its output slew is the worst of its arcs, and
+    with low_b_slews also of the arcs for B low, fed by the opposite edges of A and A_N.
+    """
+    ramp = 0.06
+    to_a = bilinear(ramp, CASE_PIN_RISE + INV_A_RISE_MAX, INV_SLEWS, INV_LOADS, INV_CELL_RISE)
+    slew_a = bilinear(ramp, CASE_PIN_RISE + INV_A_RISE_MAX, INV_SLEWS, INV_LOADS,
+                      INV_RISE_TRANSITION)
+    slew_a_other = bilinear(ramp, CASE_PIN_FALL + INV_A_FALL_MAX, INV_SLEWS, INV_LOADS,
+                            INV_FALL_TRANSITION)
+    to_a_n = to_a + bilinear(slew_a, CASE_PIN_FALL, INV_SLEWS, INV_LOADS, INV_CELL_FALL)
+    slew_a_n = bilinear(slew_a, CASE_PIN_FALL, INV_SLEWS, INV_LOADS, INV_FALL_TRANSITION)
+    slew_a_n_other = bilinear(slew_a_other, CASE_PIN_RISE, INV_SLEWS, INV_LOADS,
+                              INV_RISE_TRANSITION)
+
+    # the copy's X falls onto X1's A, its X_N rises onto X1's A_N
+    to_x1_a = max(to_a + case_lookup(slew_a, CASE_PIN_FALL, CELL_A_X_FALL),
+                  to_a_n + case_lookup(slew_a_n, CASE_PIN_FALL, CELL_A_N_X_FALL))
+    to_x1_a_n = max(to_a + case_lookup(slew_a, CASE_PIN_RISE, CELL_A_X_RISE),
+                    to_a_n + case_lookup(slew_a_n, CASE_PIN_RISE, CELL_A_N_X_RISE))
+
+    def slew(load, table):
+        found = [case_lookup(slew_a, load, table), case_lookup(slew_a_n, load, table)]
+        if low_b_slews:
+            found += [case_lookup(slew_a_other, load, LOW_B_TRANSITION),
+                      case_lookup(slew_a_n_other, load, LOW_B_TRANSITION)]
+        return max(found)
+
+    slew_x1_a, slew_x1_a_n = slew(CASE_PIN_FALL, CELL_FALL_TRANSITION), slew(CASE_PIN_RISE,
+                                                                            CELL_RISE_TRANSITION)
+    load_x, load_x_n = 2 * INV_A_RISE_MAX, 2 * INV_A_FALL_MAX
+    x = max(to_x1_a + case_lookup(slew_x1_a, load_x, CELL_A_X_RISE),
+            to_x1_a_n + case_lookup(slew_x1_a_n, load_x, CELL_A_N_X_RISE))
+    x_n = max(to_x1_a + case_lookup(slew_x1_a, load_x_n, CELL_A_X_FALL),
+              to_x1_a_n + case_lookup(slew_x1_a_n, load_x_n, CELL_A_N_X_FALL))
+    return x, x_n
+
+
+def cell_driver_delay(cell, fights, tmp_path, library=LIBRARY, count=1, name="afall_b1"):
+    fight = fights[name]
+    return sta.delay(cell, fight, count, "cell", [KIT_SLOW, library], tmp_path, run.TRAMP,
+                     driving(cell, fight))
+
+
+# OpenSTA 3.1.0 takes the slew at the copy's outputs as the worst of all its arcs, the arcs
+# that case analysis disables by their when condition included. In the case library these
+# are the slow arcs of B low, so they set X1's input slew here.
+def test_cell_driver_delay_against_hand_calculation(cell, fights, tmp_path):
+    x, x_n = cell_driver_by_hand(low_b_slews=True)
+    latest, outputs = cell_driver_delay(cell, fights, tmp_path)
+    assert outputs["x"] == pytest.approx(x * 1e-9, rel=1e-4)
+    assert outputs["x_n"] == pytest.approx(x_n * 1e-9, rel=1e-4)
+    assert latest == outputs["x"]
+    assert "set_input_transition 60 [get_ports {drv_a_in}]" in (tmp_path / "fanout.tcl").read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 merges the slew of arcs disabled by their "
+                                       "when condition into the slew at the driving copy's outputs")
+def test_cell_driver_slew_only_from_enabled_arcs(cell, fights, tmp_path):
+    x, x_n = cell_driver_by_hand(low_b_slews=False)
+    latest, outputs = cell_driver_delay(cell, fights, tmp_path)
+    assert outputs["x"] == pytest.approx(x * 1e-9, rel=1e-4)
+
+
+def without_low_b_arcs(text, name):
+    """The library with the timing groups for B low of one cell taken out."""
+    start = text.index(f"cell ({name})")
+    last = group_end(text, start)
+    kept, position = [text[:start]], start
+    while True:
+        found = text.find("timing () {", position)
+        if found < 0 or found > last:
+            break
+        end = group_end(text, found)
+        kept.append(text[position:found])
+        if 'when : "!B";' not in text[found:end]:
+            kept.append(text[found:end])
+        position = end
+    kept.append(text[position:])
+    return "".join(kept)
+
+
+def group_end(text, start):
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return index + 1
+    raise ValueError("unbalanced group")
+
+
+# The merged slew moves nothing in our own library, whose arcs for B low are as quick as
+# those for B high. This guards the figures of the cell driver against a library in which
+# they are not.
+@pytest.mark.parametrize("name", ["afall_b1", "arise_b1"])
+def test_arcs_of_b_low_move_no_delay_in_our_library(cell, fights, tmp_path, name):
+    ours = ROOT / "lib" / "trpass_slow_1p08V_125C.lib"
+    text = ours.read_text()
+    stripped = tmp_path / "high_b.lib"
+    stripped.write_text(without_low_b_arcs(text, "xor2_cpl_1"))
+    assert stripped.read_text().count("timing () {") < text.count("timing () {")
+    both = cell_driver_delay(cell, fights, tmp_path / "ours", ours, 2, name)[1]
+    high = cell_driver_delay(cell, fights, tmp_path / "high", stripped, 2, name)[1]
+    assert both.keys() == high.keys() == {"x", "x_n"}
+    assert all(abs(both[end] - high[end]) < 0.1e-12 for end in both)
+
+
 # FAILURES OF THE STA RUN
 
 def test_missing_library_fails(cell, fights, tmp_path):
@@ -285,6 +502,48 @@ def test_missing_tool_fails(cell, fights, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sta.StaError, match="not on PATH"):
         sta.delay(cell, fights["afall_b1"], 1, "chain", [KIT_SLOW, LIBRARY], tmp_path, run.TRAMP)
+
+
+def test_missing_arc_of_cell_driver_fails(cell, fights, tmp_path):
+    text = LIBRARY.read_text()
+    split = text.index("pin (X_N)")
+    tail = text[split:].replace('related_pin : "A";', 'related_pin : "B";')
+    path = tmp_path / "no_x_n.lib"
+    path.write_text(text[:split] + tail.replace('related_pin : "A_N";', 'related_pin : "B_N";'))
+    with pytest.raises(sta.StaError, match=r"no timing path from drv_a_in \(fall\) to x_n \(fall\)"):
+        cell_driver_delay(cell, fights, tmp_path, path)
+
+
+def fake_sta(tmp_path, lines):
+    """An sta on PATH that prints the given report whatever it is asked."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "sta"
+    tool.write_text("#!/bin/sh\ncat <<'END'\n" + "\n".join(lines) + "\nEND\n")
+    tool.chmod(0o755)
+    return folder
+
+
+CELL_PATHS = ["path drv_a_in fall x rise 670.354126", "path drv_a_in fall x_n fall 612.87738"]
+
+
+@pytest.mark.parametrize("paths,message", [
+    (CELL_PATHS, None),
+    ([CELL_PATHS[0], "path drv_a_in fall x_n fall 612.87738 ps"], "unexpected line"),
+    ([CELL_PATHS[0], "Warning: fanout.tcl line 7, port 'a_in' not found.", CELL_PATHS[1]],
+     "unexpected line: Warning"),
+    (CELL_PATHS[:1], r"no delay from drv_a_in \(fall\) to x_n \(fall\)"),
+    ([*CELL_PATHS, "path a_in rise x_n fall 612.87738"], "not asked for"),
+    ([*CELL_PATHS, "path drv_a_in rise x_n fall 612.87738"], "not asked for"),
+])
+def test_garbled_report_of_cell_driver_fails(cell, fights, tmp_path, monkeypatch, paths, message):
+    monkeypatch.setenv("PATH", f"{fake_sta(tmp_path, [*UNITS, *paths])}:/usr/bin:/bin")
+    if message is None:
+        assert cell_driver_delay(cell, fights, tmp_path / "run")[0] == pytest.approx(670.354126e-12,
+                                                                                     rel=1e-9)
+        return
+    with pytest.raises(sta.StaError, match=message):
+        cell_driver_delay(cell, fights, tmp_path / "run")
 
 
 @pytest.mark.parametrize("old,new,message", [
@@ -360,6 +619,12 @@ def sta_of(count):
     return 200e-12 + 20e-12 * count
 
 
+def canned_delay(cell, fight, count, mode, libraries, folder, ramp, driver=None):
+    if (mode == "cell") != (driver is not None):
+        raise ValueError(f"{mode} arrangement with driver {driver}")
+    return sta_of(count), {"x": sta_of(count)}
+
+
 class CannedBench(run.Bench):
     """Every write flips in time; the output time is STA's times one plus `error(...)`."""
 
@@ -391,8 +656,7 @@ def canned_search(monkeypatch, tmp_path):
         if flips:
             bench_class.flips = staticmethod(flips)
         monkeypatch.setattr(run, "Bench", bench_class)
-        monkeypatch.setattr(run.sta, "delay", lambda cell, fight, count, mode, libraries, folder,
-                            ramp: (sta_of(count), {"x": sta_of(count)}))
+        monkeypatch.setattr(run.sta, "delay", canned_delay)
         load = cells.load
         monkeypatch.setattr(run.cells, "load", lambda name, root=ROOT: dataclasses.replace(
             load(name, root), fanout={"limit": stated, "basis": "delay against STA"}))
@@ -452,8 +716,7 @@ def test_search_keeps_flip_at_every_corner(canned_search, odd, corner):
 def test_search_failing_sta_costs_no_other_corner(cell, network, tmp_path, monkeypatch):
     bench_class = type("ThisBench", (CannedBench,), {"calls": []})
     bench_class.error = staticmethod(odd_error(SEARCH_ODD["last"], 1, 0.5))
-    monkeypatch.setattr(run.sta, "delay", lambda cell, fight, count, mode, libraries, folder,
-                        ramp: (sta_of(count), {"x": sta_of(count)}))
+    monkeypatch.setattr(run.sta, "delay", canned_delay)
     bench = bench_class(cell, network, tmp_path, jobs=2)
     assert not run.fanout_by_delay(bench, run.CORNERS, 2, run.DRIVER_MODES, "load", 1e-9, LIBRARY)
     assert bench.calls == [("slow", 2)] * 4
@@ -475,14 +738,22 @@ def test_search_no_flip_at_slow_is_outside(canned_search):
     assert "| 3 | chain | afall_b1 | 260 | - | - | NO |" in text
 
 
-@pytest.mark.parametrize("argv,message", [
-    (["--corner", "cold"], "not among the corners"),
-    (["--fanout-driver", "cell"], "needs the inv_1 driver"),
-])
-def test_search_needs_slow_and_inv_1(canned_search, capsys, argv, message):
+def test_search_needs_slow(canned_search, capsys):
     with pytest.raises(SystemExit):
-        canned_search(extra=argv)
-    assert message in capsys.readouterr().err
+        canned_search(extra=["--corner", "cold"])
+    assert "not among the corners" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["afall_b1", "arise_b1"])
+@pytest.mark.parametrize("past", [0.1001, -0.1001])
+def test_search_with_cell_driver(canned_search, name, past):
+    status, text, calls = canned_search(odd_error((name, "cell"), 2, past),
+                                        extra=["--fanout-driver", "cell"])
+    assert status == 1
+    assert search_line(2, 3) in text
+    assert f"| 3 | cell | {name} | 260 | {260 * (1 + past):.0f} | {past * 100:+.1f} % | NO |" in text
+    assert "| 2 | cell | afall_b1 | 240 | 252 | +5.0 % | yes |" in text
+    assert "| 2 | chain |" not in text and "| 2 | pair |" not in text
 
 
 def test_search_without_library_fails(tmp_path, capsys):
@@ -508,3 +779,13 @@ def test_comparison_with_real_sta(cell, network, tmp_path, monkeypatch):
     assert rows[0].sta_delay == pytest.approx(348.052e-12, rel=1e-5)
     assert all(row.transistor == pytest.approx(sta_of(2) * 1.05, rel=1e-9, abs=0) for row in rows)
     assert (tmp_path / "slow" / "sta_afall_b1_n_x_chain_n2" / "sta.log").is_file()
+
+
+def test_comparison_of_cell_driver_with_real_sta(cell, network, fights, tmp_path):
+    bench = type("ThisBench", (CannedBench,), {"calls": []})(cell, network, tmp_path, jobs=2)
+    rows = run.against_sta(bench, 1, ("cell",), "load", LIBRARY)
+    assert [(row.fight.case.name, row.mode) for row in rows] == [("afall_b1", "cell"),
+                                                                 ("arise_b1", "cell")]
+    x, x_n = cell_driver_by_hand(low_b_slews=True)
+    assert rows[0].sta_delay == pytest.approx(max(x, x_n) * 1e-9, rel=1e-4)
+    assert "drv_a_in rise" in (tmp_path / "slow" / "sta_arise_b1_n_xn_cell_n1" / "sta.log").read_text()

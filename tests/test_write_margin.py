@@ -1035,11 +1035,12 @@ def test_fanout_against_stated_limit(cell, tmp_path, canned_main, step, offset, 
     limit = cell.fanout["limit"]
     found = canned_main(fanout_in_bound(limit + offset, step), "fanout", "--corner", "slow")
     assert found[0] == status
-    assert search_line(limit + offset, limit) in report_of(tmp_path, "fanout")
+    assert search_line(limit + offset or "none", limit) in report_of(tmp_path, "fanout")
 
 
-def test_fanout_cap_below_stated_limit_fails(cell, tmp_path, canned_main):
-    limit = cell.fanout["limit"]
+def test_fanout_cap_below_stated_limit_fails(tmp_path, canned_main, stated):
+    limit = 3
+    stated({"limit": limit, "basis": "delay against STA"})
     cap = limit - 1
     assert canned_main(fanout_in_bound(64), "fanout", "--corner", "slow", "--fanout-cap",
                        str(cap))[0] == 1

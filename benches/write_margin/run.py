@@ -242,9 +242,9 @@ def driver_lines(cell, mode, prefix="", skip=()):
     return lines
 
 
-def load_lines(cell, nets, tag):
+def load_lines(cell, nets, tag, pins=None):
     lines = []
-    for pin in cell.outputs:
+    for pin in cell.outputs if pins is None else pins:
         for index in range(2):
             lines.append(f"XL{tag}{pin.upper()}{index} l{tag}_{pin.lower()}{index} "
                          f"{nets.get(pin, net(pin))} vdd 0 sg13g2_inv_1")
@@ -283,14 +283,14 @@ def dut_lines(cell, network, mode, fight=None, copies=0, copy_offsets=None, driv
         nets = {output: pin.lower()}
         if output_n and complement:
             nets[output_n] = complement.lower()
-        driver_nets = {name: f"drv_{name.lower()}" for name in cell.inputs}
+        others = [name for name in cell.outputs if name not in nets]
+        driver_nets = {name: f"drv_{name.lower()}" for name in [*cell.inputs, *others]}
         driver_nets.update(nets)
         lines.append("* DRIVING COPY OF THE CELL, ITS FIRST OUTPUT PAIR ON THE WRITTEN PAIR")
         lines += driver_lines(cell, "chain", prefix="drv_")
         lines.append(instance("XDRV", cell, network, driver_nets, " " + offset_params(network, {})))
-        lines += load_lines(cell, {name: f"drv_{name.lower()}" for name in cell.outputs
-                                   if name not in nets}, "DRV")
-        driver_input = f"drv_{driver_pin.lower()}"
+        lines += load_lines(cell, driver_nets, "DRV", others)
+        driver_input = f"drv_{driver_pin.lower()}_in"
     else:
         lines += driver_lines(cell, mode)
     lines.append("* CELL UNDER TEST AND ITS LOADS")
@@ -406,6 +406,10 @@ class Bench:
                 found[f"dn_{prefix}{other.lower()}"] = pull_down
         return found
 
+    def driving_case(self, fight):
+        pin = fight.case.pin
+        return driving_cell(self.cell, fight.case.start[pin], fight.case.end[pin])
+
     def cell_lines(self, offsets, held=None):
         if self.netlist is not None:
             if self.holder_w is not None:
@@ -455,8 +459,7 @@ class Bench:
         files = self.files(corner, offsets)
         driver_case = driver_pin = None
         if mode == "cell":
-            pin = fight.case.pin
-            driver = driving_cell(self.cell, fight.case.start[pin], fight.case.end[pin])
+            driver = self.driving_case(fight)
             driver_pin = driver.pin
             driver_case = (driver.start, driver.end)
         files["case.spice"] = case_lines(self.cell, fight.case.start, fight.case.end, vm=vm,
@@ -736,7 +739,8 @@ def against_sta(bench, count, modes, copy_mode, library):
     found = []
     for (fight, mode), result in zip(itertools.product(chosen, modes), results):
         folder = bench.folder("slow", f"sta_{fight.name}_{mode}_n{count}")
-        latest = sta.delay(bench.cell, fight, count, mode, libraries, folder, TRAMP)[0]
+        driver = bench.driving_case(fight) if mode == "cell" else None
+        latest = sta.delay(bench.cell, fight, count, mode, libraries, folder, TRAMP, driver)[0]
         found.append(Comparison(count, fight, mode, latest,
                                 result["to_output"] if result["flipped"] else None))
     return found
@@ -858,8 +862,6 @@ def main(argv=None):
     if args.schematic is not None and not args.schematic.is_file():
         parser.error(f"no schematic {args.schematic}")
     if args.against_sta is not None:
-        if args.fanout_driver != "inv_1":
-            parser.error("--against-sta needs the inv_1 driver")
         if args.corner and "slow" not in args.corner:
             parser.error("--against-sta compares at the slow corner, which is not among the corners")
         if not args.against_sta.is_file():
@@ -937,9 +939,10 @@ def main(argv=None):
         say(f"## Fan-out of one driver ({args.fanout_driver}) on each pass-fed pin ({pins})\n")
         if args.fanout_driver == "cell":
             driver = ("A copy of the cell without offsets drives the pair from its first output "
-                      "pair. Its changing input comes from an inv_1 on an ideal "
-                      f"{TRAMP * 1e12:.0f} ps ramp, and each net holds the driving cell's "
-                      "output and the pin of every cell.")
+                      "pair, its other inputs held. Its changing input comes from an inv_1, "
+                      "whose input is the driver's input here, an ideal "
+                      f"{TRAMP * 1e12:.0f} ps ramp ({0.6 * TRAMP * 1e12:.0f} ps from 20 % to "
+                      "80 %). Each net holds the driving copy's output and the pin of every cell.")
         else:
             driver = (f"The driver's input is an ideal {TRAMP * 1e12:.0f} ps ramp "
                       f"({0.6 * TRAMP * 1e12:.0f} ps from 20 % to 80 %) into an inv_1. The net "

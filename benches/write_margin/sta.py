@@ -36,40 +36,68 @@ def port(pin):
     return f"{pin.lower()}_in"
 
 
-def driver_instances(cell, mode):
+def driver_instances(cell, mode, prefix="", skip=()):
     """An inv_1 on every input pin; chain makes each complement from its true rail."""
     ports, lines = [], []
     for pin, complement in cell.rail_pairs:
-        ports.append(port(pin))
-        lines.append(f"  {DRIVER} XD{pin.upper()} (.A({port(pin)}), .Y({pin.lower()}));")
+        if pin in skip:
+            continue
+        true = f"{prefix}{pin.lower()}"
+        ports.append(port(true))
+        lines.append(f"  {DRIVER} XD{true.upper()} (.A({port(true)}), .Y({true}));")
         if not complement:
             continue
-        source = pin.lower()
+        other = f"{prefix}{complement.lower()}"
+        source = true
         if mode == "pair":
-            source = port(complement)
+            source = port(other)
             ports.append(source)
-        lines.append(f"  {DRIVER} XD{complement.upper()} (.A({source}), .Y({complement.lower()}));")
+        lines.append(f"  {DRIVER} XD{other.upper()} (.A({source}), .Y({other}));")
     return ports, lines
 
 
-def cell_instance(cell, name, tag, outputs):
-    pins = [f".{pin}({outputs.get(pin, pin.lower())})" for pin in [*cell.inputs, *cell.outputs]]
+def cell_instance(cell, name, tag, nets, loaded=None):
+    pins = [f".{pin}({nets.get(pin, pin.lower())})" for pin in [*cell.inputs, *cell.outputs]]
     lines = [f"  {cell.name} {name} ({', '.join(pins)});"]
-    for pin in cell.outputs:
+    for pin in cell.outputs if loaded is None else loaded:
         for index in range(2):
             lines.append(f"  {DRIVER} XL{tag}{pin.upper()}{index} "
-                         f"(.A({outputs.get(pin, pin.lower())}), .Y(l{tag}_{pin.lower()}{index}));")
+                         f"(.A({nets.get(pin, pin.lower())}), .Y(l{tag}_{pin.lower()}{index}));")
     return lines
 
 
-def verilog(cell, count, mode):
+def driving_copy(cell, pin):
+    """The drivers of the cell arrangement: inv_1 on X1's other pairs, and XDRV, a copy of the
+    cell whose first output pair drives the written pair and whose inputs come from inv_1."""
+    pair = next((pair for pair in cell.rail_pairs if pin in pair), None)
+    if pair is None:
+        raise ValueError(f"{cell.name} has no input pair with {pin}")
+    inputs, lines = driver_instances(cell, "chain", skip=(pair[0],))
+    output, output_n = cell.output_pairs[0]
+    written = {output: pair[0].lower()}
+    if output_n and pair[1]:
+        written[output_n] = pair[1].lower()
+    copy_inputs, copy_drivers = driver_instances(cell, "chain", prefix="drv_")
+    others = [name for name in cell.outputs if name not in written]
+    nets = {name: f"drv_{name.lower()}" for name in [*cell.inputs, *others]}
+    lines += copy_drivers
+    lines += cell_instance(cell, "XDRV", "DRV", {**nets, **written}, loaded=others)
+    return inputs + copy_inputs, lines
+
+
+def verilog(cell, count, mode, written=None):
     """The bench's fan-out net with the bench's instance and net names, and the outputs of
-    the watched cell X1 on ports."""
-    if mode not in ("chain", "pair"):
+    the watched cell X1 on ports. The cell arrangement needs the written pin."""
+    if mode not in ("chain", "pair", "cell"):
         raise ValueError(f"no STA netlist for the '{mode}' arrangement")
     if count < 1:
         raise ValueError(f"a fan-out of {count} cells")
-    inputs, lines = driver_instances(cell, mode)
+    if mode == "cell":
+        if written is None:
+            raise ValueError("the cell arrangement needs the written pin")
+        inputs, lines = driving_copy(cell, written)
+    else:
+        inputs, lines = driver_instances(cell, mode)
     outputs = [pin.lower() for pin in cell.outputs]
     lines += cell_instance(cell, "X1", "", {})
     for index in range(2, count + 1):
@@ -86,27 +114,41 @@ def verilog(cell, count, mode):
 
 # EDGES AND CONSTANTS
 
-def stimulus(cell, fight, mode):
+def stimulus(cell, fight, mode, driver=None):
     """Start ports with their edges, end ports with their edges, and held ports with their levels,
-    for one write of the bench."""
+    for one write of the bench. The cell arrangement needs the driving copy's transition."""
     pin = fight.case.pin
     complement = next(other for true, other in cell.rail_pairs if true == pin)
     before, after = fight.case.start[pin], fight.case.end[pin]
-    starts = [(port(pin), edge(1 - before, 1 - after))]
-    if complement and mode == "pair":
-        starts.append((port(complement), edge(before, after)))
     ends = [(name.lower(), edge(1 - level, level)) for name, level in fight.outputs.items()]
     if not ends:
         raise ValueError(f"{fight.case.name}: no output changes, so there is no delay to compare")
+    if mode == "cell":
+        if driver is None:
+            raise ValueError(f"{fight.case.name}: the cell arrangement needs the driving copy's "
+                             "transition")
+        starts = [(port(f"drv_{driver.pin.lower()}"),
+                   edge(1 - driver.start[driver.pin], 1 - driver.end[driver.pin]))]
+        held = held_ports(cell, pin, fight.case.start, "chain")
+        held.update(held_ports(cell, driver.pin, driver.start, "chain", "drv_"))
+        return starts, ends, held
+    starts = [(port(pin), edge(1 - before, 1 - after))]
+    if complement and mode == "pair":
+        starts.append((port(complement), edge(before, after)))
+    return starts, ends, held_ports(cell, pin, fight.case.start, mode)
+
+
+def held_ports(cell, pin, levels, mode, prefix=""):
+    """The driver inputs of every pair but pin's, at the levels that the bench's ramps hold."""
     held = {}
     for true, other in cell.rail_pairs:
         if true == pin:
             continue
-        level = fight.case.start[true]
-        held[port(true)] = 1 - level
+        level = levels[true]
+        held[port(f"{prefix}{true.lower()}")] = 1 - level
         if other and mode == "pair":
-            held[port(other)] = level
-    return starts, ends, held
+            held[port(f"{prefix}{other.lower()}")] = level
+    return held
 
 
 # OPENSTA
@@ -208,12 +250,12 @@ def check_corner(library, vdd, temperature):
             raise StaError(f"{library}: {name} is {match.group(1)}, the corner's is {want:g}")
 
 
-def delay(cell, fight, count, mode, libraries, folder, ramp):
+def delay(cell, fight, count, mode, libraries, folder, ramp, driver=None):
     """STA's delay from the driver's input to each changing output of X1, and the latest."""
     check_libraries(libraries)
-    starts, ends, held = stimulus(cell, fight, mode)
+    starts, ends, held = stimulus(cell, fight, mode, driver)
     text = run_sta(folder, script(libraries, "fanout.v", starts, ends, held, SLEW_SPAN * ramp),
-                   verilog(cell, count, mode))
+                   verilog(cell, count, mode, fight.case.pin))
     paths = read_report(text, starts, ends)
     outputs = {end: max(paths[(start, start_edge, end, end_edge)] for start, start_edge in starts)
                for end, end_edge in ends}

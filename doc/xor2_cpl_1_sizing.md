@@ -141,7 +141,7 @@ The static margin moves by 1 mV against the schematic. With the wiring parasitic
 
 One inv_1 drives the A pin of N cells and one drives their A_N pin, with B high in every cell, so every cell's restorer fights the same driver. The search writes A falling (N_X fought through MN0) and A rising (N_XN fought through MN2), in both driver arrangements, at every corner, on the extracted netlist. The watched cell carries the 3 sigma offsets of its own fight, and every copy has its pass device and its restorer both 3 sigma stronger. Of the three copy modes that the first search tried on the schematic (this one, the watched cell's offsets, and none), this one gave the lowest limit. This puts 3 sigma on every copy at once, which is pessimistic for independent cells.
 
-The fan-out limit is the largest count for which every write flips and passes Vm within the kit's max_transition of 2.507 ns at every corner, and for which every delay from the driver's input to the cell's output at the slow corner is within 10 % of the delay that STA gives for the same net. The limit of xor2_cpl_1 is 4. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check the write at that count.
+The fan-out limit is the largest count up to which every write flips and passes Vm within the kit's max_transition of 2.507 ns at every corner, and every delay from the driver's input to the cell's output at the slow corner is within 10 % of the delay that STA gives for the same net. We search it with two drivers, an inv_1 and the cell's own output (see below), and the lower count stands. For xor2_cpl_1 the inv_1 allows 4 cells and the cell's own output allows 1, so the limit is 1. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check the write at that count.
 
 Each entry below gives whether every write flips, the worst time from the driver's input at 50 % to the fought node at Vm, and the worst time from the same point to the output (X or X_N) at 50 %. The driver's input is an ideal 100 ps ramp (60 ps from 20 % to 80 %). The net holds the inv_1's output and N pins, and in the chain arrangement also the input of the inv_1 that makes A_N. A time marked late is past 2.507 ns.
 
@@ -181,25 +181,60 @@ The binding write is A falling in the chain arrangement. STA adds about 100 ps f
 
 At 1 and 2 cells the falling write in the chain arrangement is 9.2 % and 9.0 % faster than STA, close to the lower edge. STA's latest path there runs through the inv_1 that makes A_N and the arc from A_N to X_N, 214 ps of the 374 ps at 1 cell, and that arc was characterised with both rails of the pair switching together.
 
-With N = 4, a pass-fed pin carries a fanout_load of 8 / 4 = 2.000. In OpenSTA 3.1.0, 4 such pins on one inv_1 meet the kit's max_fanout of 8 and 5 do not (`test_fanout_sta.py`). Note that the net of the chain arrangement also holds the input of the inv_1 that makes A_N, whose fanout_load is the kit's default of 1. With 4 cells on that net, OpenSTA reports a fanout of 9 against 8.
+A pass-fed pin carries a fanout_load of 8 / N, so that in OpenSTA 3.1.0 N such pins on one inv_1 meet the kit's max_fanout of 8 and N + 1 do not (`test_fanout_sta.py`, at 3 cells and at the stated N). With N = 1 this is 8.000. Note that the net of the chain arrangement also holds the input of the inv_1 that makes A_N, whose fanout_load is the kit's default of 1, so at the stated N OpenSTA reports a fanout of 9 against 8 on that net.
 
-The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it (sha256 beginning 396f238d). The search gave the limit and the rows for 1, 2, 4, 5, 8 and 16 cells.
+The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it (sha256 beginning 396f238d). The search gave the inv_1 count of 4 and the rows for 1, 2, 4, 5, 8 and 16 cells. The library as `trpass char` wrote it later (sha256 beginning c4be553e) gives the same STA column to the picosecond.
 
 ### The cell's own output as the driver
 
-In a ripple adder the pass sources of a stage are driven by the outputs of the stage before, so the bench can also drive the written pair from a copy of the cell (`--fanout-driver cell`). The driving copy runs without offsets, and its X and X_N drive A and A_N of N cells. Its changing input comes from an inv_1 on an ideal 100 ps ramp, and the times run from that input at 50 %. The copies and their offsets are as above.
+In a ripple adder the pass sources of a stage are driven by the outputs of the stage before, so the search also runs with a copy of the cell as the driver (`--fanout-driver cell`). The driving copy, XDRV, runs without offsets, and its X and X_N drive A and A_N of N cells. Its own inputs come from inv_1 drivers in the chain arrangement, with B held high. The inv_1 on its A switches from an ideal 100 ps ramp (60 ps from 20 % to 80 %), and the times run from that ramp at 50 %, so they include the inv_1 and the driving copy. The copies and their offsets are as above.
 
 | cells | slow | cold | sf_hot | sf_cold |
 |---|---|---|---|---|
-| 1 | yes / 355 / 571 | yes / 387 / 635 | yes / 278 / 448 | yes / 296 / 484 |
-| 2 | yes / 413 / 637 | yes / 443 / 704 | yes / 326 / 504 | yes / 342 / 543 |
-| 4 | yes / 511 / 751 | yes / 540 / 827 | yes / 415 / 604 | yes / 433 / 654 |
-| 8 | yes / 700 / 962 | yes / 725 / 1059 | yes / 604 / 800 | yes / 623 / 876 |
-| 10 | yes / 799 / 1067 | yes / 819 / 1174 | yes / 709 / 901 | yes / 725 / 989 |
-| 16 | yes / 1135 / 1404 | yes / 1119 / 1527 | yes / 1076 / 1247 | yes / 1064 / 1345 |
-| 32 | yes / 2236 / 2539 | yes / 2076 / 2570 | yes / 2295 / 2506 | yes / 2150 / 2466 |
+| 1 | yes / 428 / 611 | yes / 460 / 681 | yes / 334 / 476 | yes / 353 / 518 |
+| 2 | yes / 485 / 676 | yes / 515 / 750 | yes / 381 / 531 | yes / 400 / 577 |
+| 3 | yes / 535 / 734 | yes / 565 / 813 | yes / 426 / 581 | yes / 445 / 633 |
+| 4 | yes / 583 / 788 | yes / 612 / 873 | yes / 471 / 629 | yes / 490 / 688 |
+| 5 | yes / 630 / 839 | yes / 659 / 931 | yes / 516 / 676 | yes / 536 / 743 |
+| 6 | yes / 677 / 889 | yes / 705 / 989 | yes / 563 / 723 | yes / 583 / 798 |
+| 8 | yes / 772 / 988 | yes / 798 / 1103 | yes / 661 / 817 | yes / 680 / 909 |
+| 16 | yes / 1204 / 1391 | yes / 1191 / 1567 | yes / 1131 / 1257 | yes / 1118 / 1374 |
 
-Both rails of the pair now switch together, as in the pair arrangement, so the restorers turn off early and the write stays within the bound up to 32 cells. The output inverter of xor2_cpl_1 matches inv_1, so its own output is not the binding driver. The times include the driving copy's own delay, which is why one cell takes 355 ps at slow here against 193 ps from inv_1. fa_srpl_1, whose outputs are held only by its latch, gets the same search.
+Both rails of the pair come from the copy's outputs and switch close together (85 ps apart in the rising write at 2 cells at slow), as in the pair arrangement, so the restorers turn off early and every write passes Vm well within the bound up to 16 cells. The delay therefore sets the limit.
+
+STA times the same net, with the driving copy and its inv_1 drivers in the netlist. B of the copy and B of every cell are held high by case analysis at the inputs of their inv_1 (drv_b_in and b_in), and the input of the copy's switching inv_1 (drv_a_in) gets a transition of 60 ps. The comparison is the one made for the inv_1 driver. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter.
+
+| cells | A falls | A rises |
+|---|---|---|
+| 1 | 628 / 611 / -2.7 % | 629 / 567 / -9.8 % |
+| 2 | 702 / 676 / -3.7 % | 707 / 634 / -10.3 % |
+| 3 | 768 / 734 / -4.5 % | 774 / 694 / -10.3 % |
+| 4 | 825 / 788 / -4.6 % | 833 / 750 / -10.0 % |
+| 5 | 880 / 839 / -4.7 % | 890 / 804 / -9.7 % |
+| 6 | 935 / 889 / -4.9 % | 947 / 857 / -9.5 % |
+| 8 | 1039 / 988 / -4.9 % | 1053 / 962 / -8.7 % |
+| 16 | 1431 / 1383 / -3.3 % | 1459 / 1391 / -4.6 % |
+
+The rising write is 9.8 % faster than STA at 1 cell, within the limit, and 10.3 % faster at 2 and 3 cells, past it, so the cell's own output allows 1 cell. From 4 cells the rising write is back within the limit (9.98 % at 4 cells), but the limit must hold at every count up to N. The falling write stays within 5 % of STA at every count.
+
+The error of the rising write is the difference of two larger ones. At 2 cells we ran the write at slow again with a measure on every net of the path, and read OpenSTA's path report for the same net:
+
+| net | edge | STA (ps) | transistor (ps) |
+|---|---|---|---|
+| XDRV's A | falls | 91 | 55 |
+| XDRV's A_N | rises | 160 | 130 |
+| X1's A, XDRV's X | rises | 283 | 223 |
+| X1's A_N, XDRV's X_N | falls | 454 | 308 |
+| X1's X_N | rises | 613 | 534 |
+| X1's X | falls | 707 | 634 |
+
+Each time runs from drv_a_in at 50 % to the net at 50 %. STA's latest path runs through the falling X_N of the copy, which STA has 146 ps later than the transistor level. Part of that is the copy's A, which STA loads with the fall capacitance of our Liberty (9.27 fF, 12.2 fF on the net), so the inv_1 takes 91 ps where the transistor level takes 55 ps. X1 then takes 326 ps at transistor level from its A_N to X, against STA's 253 ps, and the two partly cancel.
+
+OpenSTA 3.1.0 takes the slew at each output of the copy as the worst over all of the copy's arcs into it, including the arcs for B low, which case analysis disables. Our library's arcs for B low are as quick as those for B high, and with them removed no delay moves by more than 0.1 ps (`test_fanout_sta.py`). A library whose arcs for B low are slower would make STA slower here.
+
+The run was `build/venv/bin/python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice --fanout-driver cell --against-sta build/lib/trpass_slow_1p08V_125C.lib --runs build/bench/fanout_cell_sta --jobs 3`, against the library at sha256 beginning c4be553e. It took 2.6 min on 3 workers and ended with exit status 1, because the description still stated 4. The rows for 3, 5 and 6 cells come from the same command with `--fanout-counts 1,2,3,4,5,6,8`, which took 1.3 min and read the other counts from the run folders. With the description at 1, the search again read every result from the run folders and ended with exit status 0.
+
+An earlier run of the cell driver, without STA, timed from the copy's A pin and also put two inv_1 loads of the copy on each output of X1. Its table is replaced by the one above.
 
 ### A second calculation of the write time
 
@@ -219,11 +254,11 @@ The agreement is partly a cancellation. The estimate leaves out the lag of N_X b
 
 ## In signoff
 
-signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells. With the limit by delay of 4 cells, run alone the same way, the spec check took 16 s and 57 s of CPU, 0.95 core-minutes.
+signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells. With the limit by delay of 1 cell, run alone the same way, the spec check took 13 s and 41 s of CPU, 0.69 core-minutes.
 
 ## Commands and run folders
 
-Every command runs from the repository root, and each writes its tables and its run time to build/bench/write_margin/xor2_cpl_1/VARIANT/report_PARTS.md. run.py reuses a run folder whose inputs and log are unchanged, and `--fresh` runs every deck again. `make bench` runs the first line of the table below together with the fan-out search on the extracted netlist.
+Every command runs from the repository root, and each writes its tables and its run time to build/bench/write_margin/xor2_cpl_1/VARIANT/report_PARTS.md. run.py reuses a run folder whose inputs and log are unchanged, and `--fresh` runs every deck again. `make bench` runs the first line of the table below together with the fan-out search against STA on the extracted netlist, with the inv_1 driver only.
 
 | figures | command |
 |---|---|
@@ -231,8 +266,8 @@ Every command runs from the repository root, and each writes its tables and its 
 | the same on the extracted netlist | the same with `--netlist build/extracted/xor2_cpl_1.spice` |
 | restorer sweep and limit | `python benches/write_margin/run.py sweep --cell xor2_cpl_1` |
 | fan-out search on inv_1 | `python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice` |
-| fan-out on the cell's own output | the same with `--fanout-driver cell` |
 | fan-out search on inv_1 against STA | the fan-out search with `--against-sta build/lib/trpass_slow_1p08V_125C.lib` |
+| fan-out search on the cell's own output against STA | the search against STA with `--fanout-driver cell` |
 
 The figures above come from these runs on 8 cores, each with `--jobs` workers as given:
 
@@ -241,10 +276,12 @@ The figures above come from these runs on 8 cores, each with `--jobs` workers as
 | structure, levels and margin on the schematic, 6 workers | 0.4 min |
 | restorer sweep with `--fresh`, 7 workers | 5.9 min |
 | structure, levels, margin and the fan-out search on inv_1, extracted, 6 workers | 6.1 min |
-| fan-out on the cell's own output, `--fanout-counts 1,2,4,8,10,16,32`, extracted, 4 workers | 7.2 min |
 | fan-out search on inv_1 against STA, extracted, `--runs build/bench/fanout_sta`, 2 workers | 5.9 min |
 | the same with `--fanout-counts 1,2,3,4,5,6,7,8`, 2 workers | 1.9 min |
 | the search again after the library was written anew, 2 workers | 0.2 min |
+| fan-out search on the cell's own output against STA, extracted, `--runs build/bench/fanout_cell_sta`, 3 workers | 2.6 min |
+| the same with `--fanout-counts 1,2,3,4,5,6,8`, 3 workers | 1.3 min |
+| the search on the cell's own output again with the description at 1, 3 workers | 0.1 min |
 | margin on each netlist of the layout comparison, 4 to 8 workers | 0.3 to 0.5 min each |
 
 The search against STA first ran on an earlier write of the library, and its STA column matched the later run's to the picosecond. That first run ended with exit status 1, because the description still stated the interim limit of 10, and the search again, with the description at 4, ended with exit status 0. The two later runs read the ngspice results from the run folders, so the counts run simulated only the writes that the search had not run (3, 6 and 7 cells). The schematic runs and the sweep date from before the layout change, which leaves the schematic as it was. The extracted runs are on the 12-site layout and ended with exit status 0. The first inv_1 search, on the 13-site layout, ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit, which the 12-site layout keeps.
@@ -252,4 +289,4 @@ The search against STA first ran on an earlier write of the library, and its STA
 ## Open points
 
 - The offsets cover threshold mismatch only, and Vm is taken without mismatch in the output inverter. Both are small against a static margin of 0.43 V.
-- The limit by delay covers the inv_1 driver. The cell's own output as the driver has no comparison with STA yet.
+- With the cell's own output as the driver, the rising write at 2 and 3 cells is 10.3 % faster than STA, just past the limit, while 4 to 16 cells are within it. The limit of 1 follows the rule as it stands.
