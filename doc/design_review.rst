@@ -129,7 +129,7 @@ The second review worked five cases from the plan and the specification without 
      - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
      - high
      - The write-margin bench runs with one driver on N cells, with 3 sigma on every copy. The limit is stated once, in the cell's description, and goes into Liberty with the characterisation. fa_srpl_1 gets the same bench with its own outputs as drivers. Row W4 below replaced the 10 ns window of the first search with a bound on delay.
-     - The fan-out search of the write-margin bench against STA ("xor2_cpl_1 sizing", section Fan-out on one driver), which gives xor2_cpl_1 a limit of 4 and a fanout_load of 2.000 on A and A_N. ``test_max_fanout_of_pass_fed_pins`` shows 4 such pins meeting the kit's max_fanout in OpenSTA and 5 failing. Two cases fail and stay open as misses on signoff/pending: ten pins of 0.800 sum past 8 in OpenSTA's single precision (``test_max_fanout_of_ten_pins``), and the chain arrangement's net, which also holds the complement inverter's input, is flagged at the stated limit (``test_max_fanout_of_the_chain_net``). The block check is open until Routing, and the SRPL bench until Central adders.
+     - The fan-out search of the write-margin bench against STA ("xor2_cpl_1 sizing", section Fan-out on one driver), with an inv_1 and with a copy of the cell as the driver. xor2_cpl_1 allows 4 pins on an inv_1 and 1 on its own output, so it states 1 and carries a fanout_load of 8.000 on A and A_N. ``test_max_fanout_of_pass_fed_pins`` shows N such pins meeting the kit's max_fanout in OpenSTA and N + 1 failing, at 3 pins and at the stated N. Two cases fail and stay open as misses on signoff/pending: ten pins of 0.800 sum past 8 in OpenSTA's single precision (``test_max_fanout_of_ten_pins``), and the chain arrangement's net, which also holds the complement inverter's input, is flagged at the stated limit (``test_max_fanout_of_the_chain_net``). The block check is open until Routing, and the SRPL bench until Central adders.
    * - S2
      - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.
      - high
@@ -184,7 +184,7 @@ A later review ran the write-margin bench of xor2_cpl_1 on copies of the first r
      - A fan-out limit set by a 10 ns window allowed 20 cells with an 8.5 ns write that STA never sees, and a bound at the kit's max_transition alone would still leave STA several times too fast.
      - high
      - The limit is set by delay (Characterisation). The bench's fan-out search reports, for each count, whether every write flips and the transistor-level time from the driver's input to Vm and to the output at each corner, with the driver's slew and the net's pins stated. Until characterisation compares it with STA, xor2_cpl_1 states an interim limit, the largest count whose write passes Vm within 2.507 ns. The write time was compared once with a calculation from the DC currents of the driver and the held-on restorers charging the measured pin capacitance.
-     - The fan-out search against STA in ``make bench`` ("xor2_cpl_1 sizing", section Delay against STA), with its tests in ``test_fanout_sta.py`` (the STA delay of one net against a hand interpolation of both libraries, and the 10 % bound just inside and just past), and ``test_write_time_by_currents.py``. The limit by delay is 4. Closed for xor2_cpl_1 with an inv_1 driver. The cell's own output as the driver has no comparison with STA yet.
+     - The fan-out search against STA in ``make bench`` ("xor2_cpl_1 sizing", section Delay against STA), with its tests in ``test_fanout_sta.py`` (the STA delay of one net against a hand interpolation of both libraries, and the 10 % bound just inside and just past), and ``test_write_time_by_currents.py``. The limit by delay is 4 pins on an inv_1 and 1 pin on the cell's own output, where the rising write at 2 and 3 pins is 10.3 % faster than STA. Closed for xor2_cpl_1.
    * - W5
      - The bench drove the pass sources only from inv_1, but in a ripple adder the carry input of a stage is the output of the stage before.
      - high
