@@ -44,7 +44,7 @@ First review
      - Characterisation was estimated four to five times too low when each arc runs alone.
      - high
      - One ngspice run per rail pair, side state and edge measures every output, with a time step that follows the slew. The first full adder is timed before the others are drawn.
-     - ``.ci/run`` prints the time of each step, and ``trpass char`` prints the core-minutes of each cell and corner. Both xor2 cells at typ and slow took 2.1 core-minutes, and 65 s on two cores ("Characterisation", section Run time). The first full adder is timed in Central adders. Open until then.
+     - ``.ci/run`` prints the time of each step, and ``trpass char`` prints the core-minutes of each cell and corner. Both xor2 cells at typ and slow took 2.1 to 2.9 core-minutes, and 65 s to 92 s on two cores ("Characterisation", section Run time). The first full adder is timed in Central adders. Open until then.
    * - 7
      - CI overran its hour on two cores once eight blocks were routed in it.
      - high
@@ -195,3 +195,58 @@ A later review ran the write-margin bench of xor2_cpl_1 on copies of the first r
      - high
      - A ``[[bench]]`` of the bench on signoff's extracted netlist, with ``[[spec]]`` rows for the static margin, the flip at the stated fan-out and its write time. They run at slow and at the project's own sf corner, at 125 C and -40 C.
      - signoff's spec check in ``.ci/run``. Closed for xor2_cpl_1.
+
+Review of the characteriser
+---------------------------
+
+A reviewer read the characteriser against the Characterisation section and the issue, ran it on cells of its own (a majority gate, a NAND gate and a buffer with an unused input), and wrote each fault as a failing case in tests/test_char_review.py. Every row below was mended except C2, whose cases stay as expected failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Any cell whose output stays put in some side state stopped with a negative energy, because VDD takes back gate charge in a run that makes no table entry (NAND2, A rising with B low, -0.89 fJ).
+     - high
+     - A negative energy is an error only in a run in which an output switches.
+     - ``test_a_run_that_switches_no_output_makes_no_table_entry`` and ``test_a_nand_gate_can_be_characterised``. Closed.
+   * - C2
+     - Each output entry is the mean of what VDD gives and VSS takes back, so charge that an input drives into VSS lands on one edge and comes off the other (50 fF inside and 20 fF on the input of a buffer: +14.9 fJ on the rise and +58.1 fJ on the fall, against +0.5 fJ and +72.5 fJ from VDD alone).
+     - medium
+     - None. From VDD alone a falling entry of xor2_cmos_1 came out negative, which the design makes an error, and the sum of rise and fall, which signoff compares, is the same either way.
+     - ``test_falling_output_energy_is_what_vdd_gives``, ``test_rising_output_energy_is_vdd_less_the_load`` and ``test_input_charge_stays_out_of_output_energy``, expected failures, and miss:energy_per_edge on signoff/pending. Open.
+   * - C3
+     - A run folder was read again after the kit's model file changed, because the cache compared only the deck, the netlist and the .spiceinit text.
+     - medium
+     - The cache also compares the model file's path and digest and the ngspice version.
+     - ``test_a_cached_run_is_not_reused_with_another_kit``. Closed.
+   * - C4
+     - ``nan`` and ``inf`` passed as figures, and then passed the settling and energy checks.
+     - medium
+     - A figure that is not finite fails the run.
+     - ``test_a_figure_that_is_not_a_number_is_refused``. Closed.
+   * - C5
+     - Any program called ngspice was accepted, whatever its version.
+     - low
+     - ``ngspice -v`` must report ngspice-45.
+     - ``test_an_ngspice_other_than_45_is_refused``. Closed.
+   * - C6
+     - A missing ngspice, or a missing or malformed CDL, ended in a Python traceback.
+     - low
+     - Both fail with a message.
+     - ``test_missing_ngspice_fails_with_a_message``. Closed.
+   * - C7
+     - A library was written with an old area after the LEF changed, because a model was checked against its netlist only.
+     - low
+     - A model records the digests of its netlist, LEF, description and CDL, and a library is not written from one that is older than any of them.
+     - ``test_a_library_is_not_written_with_an_old_area`` and ``test_a_library_is_not_written_from_a_stale_model``. Closed.
+   * - C8
+     - The max_capacitance search rounded loads to 0.1 fF, which at 200 ns/pF moves the slew by more than its 0.5 % window, so the search never ended.
+     - low
+     - Loads are rounded to 1 aF.
+     - ``test_the_search_finds_a_steep_output``. Closed. The probe window stays 100 ns, and an output slower than that at 300 fF fails its measure.

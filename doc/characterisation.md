@@ -14,7 +14,8 @@ One ngspice process runs one rail pair, one side state and one edge of the pair'
 - The inputs are straight ramps from rail to rail, lasting the 20 % to 80 % slew over 0.6. Both rails of a pair take the same ramp in opposite directions, and the other inputs are held at their side state.
 - Both outputs of a pair carry the same load at each grid point.
 - The time step follows the slew (a twentieth of the ramp, and at most a tenth of it or a hundredth of the window). Each point runs until the outputs have settled: 1.5 ns after the ramp, plus six times the output slew at the heaviest load, scaled by the point's load. A point whose output lies more than 0.2 % of VDD from its rail at the end fails the run.
-- Any ngspice error line, a failed measure, a garbled figure line or a log that stops early fails the command, as do a missing netlist, LEF, .spiceinit or model file and a kit other than ihp-sg13g2.
+- Any ngspice error line, a failed measure, a garbled or non-finite figure or a log that stops early fails the command, as do a missing netlist, LEF, CDL, .spiceinit or model file, a kit other than ihp-sg13g2 and an ngspice other than 45.
+- A run folder whose deck, netlist, .spiceinit, model file and ngspice version are unchanged is read again without a run (`--fresh` runs every deck). A library is written only from models whose netlist, LEF, description and CDL are unchanged since.
 
 ## Figures
 
@@ -31,7 +32,7 @@ One ngspice process runs one rail pair, one side state and one edge of the pair'
 | leakage | the power from every source, supplies and input drivers, at the DC operating point of each legal input state; the cell's figure is the mean |
 | fanout_load | on a pass-fed pin, 8 / N rounded down to three decimals, with N the fan-out limit in the cell's description |
 
-Counting the energy at both rails gives a rising and a falling output the same share of their load's energy. Taken from VDD alone, a falling output of xor2_cmos_1 at typ (A rising with B high, 96.6 ps, 1 fF) gave a negative entry, because VDD took 0.22 fJ back.
+Counting the energy at both rails gives a rising and a falling output the same share of their load's energy. Taken from VDD alone, a falling output of xor2_cmos_1 at typ (A rising with B high, 96.6 ps, 1 fF) gave a negative entry, because VDD took 0.22 fJ back. The rise and the fall together are the same either way, and signoff's energy check compares that sum. The split between the edges is not: charge that an input drives through the cell into VSS adds to one edge and comes off the other (miss:energy_per_edge on signoff/pending, with its cases in tests/test_char_review.py). A run in which no output switches makes no table entry, so its energy is not checked for sign.
 
 ## Checks
 
@@ -43,7 +44,7 @@ The tests (tests/test_char.py) characterise small cells in tests/cases/char/ and
 - A 2 Mohm resistor across the supplies gives V2/R within 1 %, and the inverter's leakage in each state agrees with an operating point within 1 %.
 - The energy of one full transition of A on xor2_cpl_1 (its schematic, at typ) is compared with the sum of its Liberty entries: the output energies, the pins' energies, the pins' switching energy from their capacitances and the loads' switching energy.
 
-signoff's arcs check simulates the tables again. Over 160 delay and slew entries of the two xor2 cells the largest difference was 0.21 % (3 ps, xor2_cpl_1 A_N to X_N at slow, 300 fF), and the capacitance, energy and leakage items passed.
+signoff's arcs check simulates the tables again. In `signoff run signoff/trpass.toml --only arcs` at commit fba7b10, over the 160 delay and slew entries that it drew from the two xor2 cells, the largest difference was 0.21 % (3 ps, xor2_cpl_1 A_N to X_N at slow, 300 fF), and the capacitance, energy and leakage items passed.
 
 ## Known miss
 
@@ -51,12 +52,11 @@ A pass-fed pin of xor2_cpl_1 takes about twice the charge on its fall as on its 
 
 ## Run time
 
-The core-minutes are the CPU time of the ngspice processes, which `trpass char` prints for each cell and corner. The slow corner includes the probes that find max_capacitance. The run was `taskset -c 0,1 trpass char xor2_cmos_1 xor2_cpl_1 --corner typ --corner slow --fresh`, on two cores.
+The core-minutes are the CPU time of the ngspice processes, which `trpass char` prints for each cell and corner. The slow corner includes the probes that find max_capacitance. The run was `taskset -c 0,1 trpass char xor2_cmos_1 xor2_cpl_1 --corner typ --corner slow --fresh` at commit fba7b10, on two cores.
 
 | cell | runs per corner | typ | slow |
 |---|---|---|---|
-| xor2_cmos_1 | 8 | 0.50 core-minutes | 0.61 core-minutes |
-| xor2_cpl_1 | 8 | 0.49 core-minutes | 0.50 core-minutes |
+| xor2_cmos_1 | 8 | 0.70 core-minutes | 0.87 core-minutes |
+| xor2_cpl_1 | 8 | 0.71 core-minutes | 0.66 core-minutes |
 
-The whole command took 65 s on the two cores, against the design's budget of 30 core-minutes for ten cells at two corners (1.5 core-minutes for each cell and corner). A full adder with three rail pairs needs 24 runs at each corner.
-
+The whole command took 92 s on the two cores, 2.9 core-minutes, against the design's budget of 30 core-minutes for ten cells at two corners (1.5 core-minutes for each cell and corner). The same command just before took 82 s, and on commit 02af0f3, whose decks differ only in the last digits of one max_capacitance, 65 s and 2.1 core-minutes, so the machine varies by about a third from run to run. A full adder with three rail pairs needs 24 runs at each corner.
