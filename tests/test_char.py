@@ -7,36 +7,18 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from char_project import CASES, project, read_cell, text
 from trpass import cells
 from trpass.char import capacitance, flow, power, timing
 from trpass.char.runner import CharError, Setup, corner, parse
 from trpass.spice import run_deck
 
-CASES = Path(__file__).parent / "cases" / "char"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 JOBS = min(2, len(os.sched_getaffinity(0)))
 
 
-def project(root, *names):
-    """A project folder holding the named test cells as if built and extracted."""
-    for name in names:
-        source = CASES / name
-        (root / "cells" / name).mkdir(parents=True)
-        for suffix in ("toml", "cdl"):
-            shutil.copy(source / f"{name}.{suffix}", root / "cells" / name)
-        for folder, suffix in (("extracted", "spice"), ("lef", "lef")):
-            (root / "build" / folder).mkdir(parents=True, exist_ok=True)
-            shutil.copy(source / f"{name}.{suffix}", root / "build" / folder)
-    return root
 
-
-def text(value):
-    return str(value).strip('"')
-
-
-def read_cell(path, name):
-    return parse_liberty(Path(path).read_text()).get_group("cell", name)
 
 
 def arcs(cell, output):

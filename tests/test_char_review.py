@@ -6,38 +6,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 from click.testing import CliRunner
-from liberty.parser import parse_liberty
 
+from char_project import CASES, project, read_cell, text
 from trpass import cells
 from trpass.char import flow, timing
 from trpass.char.runner import CharError, Setup, corner, parse, run
 from trpass.cli import main
 from trpass.netlist import evaluate_function
 
-CASES = Path(__file__).parent / "cases" / "char"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 JOBS = min(2, len(os.sched_getaffinity(0)))
 VDD = 1.2
 
 
-def project(root, *names):
-    for name in names:
-        source = CASES / name
-        (root / "cells" / name).mkdir(parents=True)
-        for suffix in ("toml", "cdl"):
-            shutil.copy(source / f"{name}.{suffix}", root / "cells" / name)
-        for folder, suffix in (("extracted", "spice"), ("lef", "lef")):
-            (root / "build" / folder).mkdir(parents=True, exist_ok=True)
-            shutil.copy(source / f"{name}.{suffix}", root / "build" / folder)
-    return root
 
-
-def read_cell(path, name):
-    return parse_liberty(Path(path).read_text()).get_group("cell", name)
-
-
-def text(value):
-    return str(value).strip('"')
 
 
 # ONE POINT BY HAND

@@ -24,16 +24,6 @@ KIT_SLOW = spice.kit_file(*run.KIT_LIB.split("/"))
 
 
 @pytest.fixture(scope="module")
-def cell():
-    return cells.load("xor2_cpl_1")
-
-
-@pytest.fixture(scope="module")
-def network(cell):
-    return Network.from_cell(cell)
-
-
-@pytest.fixture(scope="module")
 def fights(cell, network):
     return {fight.case.name: fight for fight in run.fanout_fights(cell, network)}
 

@@ -51,16 +51,6 @@ LATCH_NMOS_OFFSET = 3 * 0.0039 / math.sqrt(0.30 * 0.13)
 
 
 @pytest.fixture(scope="module")
-def cell():
-    return cells.load("xor2_cpl_1")
-
-
-@pytest.fixture(scope="module")
-def network(cell):
-    return Network.from_cell(cell)
-
-
-@pytest.fixture(scope="module")
 def fights(cell, network):
     return {fight.case.name: fight for fight in run.fights(cell, network)}
 

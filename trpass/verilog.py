@@ -9,10 +9,11 @@ from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import EscapedString
 from sympy.logic import boolalg
 
+from trpass.char.runner import corner
 from trpass.netlist import NetlistError, evaluate_function
 
-TYP = "trpass_typ_1p20V_25C.lib"
-SLOW = "trpass_slow_1p08V_125C.lib"
+TYP = corner("typ").library + ".lib"
+SLOW = corner("slow").library + ".lib"
 
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
 LOAD_UNIT = (1.0, "pf")
