@@ -842,6 +842,17 @@ def test_largest_count(cap):
         assert found == (None if threshold < 1 else min(threshold, cap))
 
 
+# A fan-out limit allows every count up to it, so one failing count below a passing one must
+# bound it. xor2_cpl_1 with its own output as the driver passes at 1 and 4 to 16 cells and
+# fails at 2 and 3, where the doubling happens to try 2 first.
+@pytest.mark.xfail(strict=True, reason="the search doubles and then bisects, so it never tries a "
+                                       "count that it jumps over and takes the predicate as falling "
+                                       "once and for all")
+@pytest.mark.parametrize("failing", [3, 5, 6, 7])
+def test_largest_count_holds_at_every_count_below(failing):
+    assert run.largest_count(lambda count: count != failing, 16) == failing - 1
+
+
 # LEVELS
 
 def canned_levels(cell, network, corners, vectors_of=None, key=None, value=None):
