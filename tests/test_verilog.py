@@ -8,6 +8,7 @@ import pytest
 from click.testing import CliRunner
 
 from trpass import cells, verilog
+from trpass.char.power import states
 from trpass.cli import main
 from trpass.netlist import evaluate_function
 
@@ -191,7 +192,7 @@ def bench_text(cell, sensitise):
              "  integer errors = 0;", "  real start, first, second;", "  reg level;",
              "  initial begin #1000 $display(\"TIMEOUT\"); $finish; end", "  initial begin"]
 
-    for levels in verilog.legal_vectors(cell):
+    for levels in states(cell):
         lines += [f"    {assignment(cell, levels)} #5;"]
         for output in cell.outputs:
             wanted = evaluate_function(cell.function[output], levels)

@@ -1,8 +1,7 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from trpass import verilog as liberty
+from trpass import lef, verilog as liberty
 from trpass.netlist import NetlistError, read_cdl
 
 CORNERS = ("typ", "slow")
@@ -137,20 +136,10 @@ def leakage(cell, found):
 
 # LAYOUT
 def lef_size(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such LEF file")
-    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
-                      path.read_text(), re.S | re.M)
-    if not macro:
-        raise DatasheetError(f"{path}: no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
     try:
-        return float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise DatasheetError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not two numbers") from None
+        return lef.macro_size(path, name)
+    except lef.LefError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def transistors(path):

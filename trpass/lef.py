@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -373,3 +374,22 @@ def _format(cell, rules, width, height, pins, obstructions, areas):
 
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+# READING
+def macro_size(path, name):
+    """(width, height) in um of one macro of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF file")
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$",
+                      path.read_text(), re.S | re.M)
+    if not macro:
+        raise LefError(f"{path}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise LefError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not two numbers") from None

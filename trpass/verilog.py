@@ -1,4 +1,3 @@
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +8,8 @@ from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import EscapedString
 from sympy.logic import boolalg
 
-from trpass.char.runner import corner
+from trpass.char.power import states
+from trpass.char.runner import CharError, corner
 from trpass.netlist import NetlistError, evaluate_function
 
 TYP = corner("typ").library + ".lib"
@@ -214,12 +214,6 @@ def level(expr, levels):
     return int(bool(value))
 
 
-def legal_vectors(cell):
-    pins = [pin for pin, _ in cell.rail_pairs]
-    for bits in itertools.product((0, 1), repeat=len(pins)):
-        yield cell.pin_levels(dict(zip(pins, bits)))
-
-
 # CELLS
 def check_pins(cell, group, where):
     groups = {}
@@ -240,12 +234,16 @@ def check_pins(cell, group, where):
 
 def functions(cell, group, where):
     """Each output's Liberty function, held to the description over every legal vector."""
+    try:
+        vectors = states(cell)
+    except (CharError, NetlistError) as error:
+        raise LibertyError(f"{cell.name}: {error}") from None
     result = {}
     for output in cell.outputs:
         pin = subgroup(group, "pin", where, output)
         text = attribute(pin, "function", f"{where} pin {output}", required=True)
         parsed = expression(text, cell.inputs, f"{where} pin {output}")
-        for levels in legal_vectors(cell):
+        for levels in vectors:
             try:
                 wanted = evaluate_function(cell.function[output], levels)
             except NetlistError as error:

@@ -1,11 +1,11 @@
 import hashlib
 import json
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trpass import cells as library_cells
+from trpass import lef
 from trpass.char import capacitance, liberty, power, timing
 from trpass.char.runner import CharError, Setup, corner as find_corner, run
 from trpass.netlist import Network, NetlistError, subcircuit
@@ -30,10 +30,10 @@ def lef_area(cell, root):
     path = Path(root) / "build" / "lef" / f"{cell.name}.lef"
     if not path.is_file():
         raise CharError(f"{cell.name}: no {path}; run trpass layout first")
-    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.MULTILINE)
-    if len(sizes) != 1:
-        raise CharError(f"{path}: no single SIZE statement")
-    width, height = map(float, sizes[0])
+    try:
+        width, height = lef.macro_size(path, cell.name)
+    except lef.LefError as error:
+        raise CharError(str(error)) from None
     return width * height
 
 
