@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 from pathlib import Path
@@ -209,12 +210,13 @@ def test_the_max_capacitance_search_steps_either_way():
     assert not flow.reached(0, timing.MAX_TRANSITION * 1.001)
 
 
-def test_fanout_load_lets_n_pins_fit_and_not_n_plus_one():
-    for limit in (1, 3, 7, 10):
+def test_fanout_load_leaves_room_for_the_complement_inverter():
+    for limit in range(1, 7):
         cell = cells.Cell("x_1", "CPL", [], [], {}, fanout={"limit": limit})
         load = flow.fanout_load(cell)
-        assert limit * load <= 8 < (limit + 1) * load
-    for bad in (0, "3", True):
+        assert load == math.floor(7000 / limit) / 1000
+        assert limit * load + 1 <= 8 < (limit + 1) * load
+    for bad in (0, 7, 10, "3", True):
         with pytest.raises(CharError):
             flow.fanout_load(cells.Cell("x_1", "CPL", [], [], {}, fanout={"limit": bad}))
 

@@ -553,22 +553,32 @@ def fanout_load(count):
     return flow.fanout_load(cells.Cell("x_1", "CPL", [], [], {}, fanout={"limit": count}))
 
 
-def max_fanout_check(tmp_path, count, pins, complement=False):
-    """OpenSTA's max_fanout row of one inv_1 driving the A pin of `pins` cells, and the
-    inv_1 that makes A_N in the chain arrangement where asked."""
-    path = library_with(tmp_path, "fanout_load : 2.666;", f"fanout_load : {fanout_load(count):.3f};",
-                        count=1)
-    loads = "\n".join(f"  xor2_cpl_1 X{index} (.A(a), .A_N(a_n{index}), .B(b), .B_N(b_n), "
-                      f".X(x{index}), .X_N(x_n{index}));" for index in range(pins))
-    if complement:
-        loads += "\n  sg13g2_inv_1 XC (.A(a), .Y(a_n));"
-    netlist = f"module fanout_net (a_in);\n  input a_in;\n  sg13g2_inv_1 XD (.A(a_in), .Y(a));\n{loads}\nendmodule\n"
+NETS = {
+    "chain": ("XD/Y", "  sg13g2_inv_1 XD (.A(a_in), .Y(a));\n  sg13g2_inv_1 XC (.A(a), .Y(a_n));\n", "A"),
+    "pair": ("XD/Y", "  sg13g2_inv_1 XD (.A(a_in), .Y(a));\n", "A_N"),
+    "carry": ("XDRV/X", "  xor2_cpl_1 XDRV (.A(a_in), .A_N(a_in_n), .B(b), .B_N(b_n), .X(a), .X_N(x_drv_n));\n", "A"),
+}
+
+
+def max_fanout_check(tmp_path, count, pins, net="pair"):
+    """OpenSTA's max_fanout row of the driver of one net holding `pins` pass-fed pins.
+
+    chain: an inv_1 drives A of every cell and the inv_1 that makes A_N; pair: an inv_1
+    drives A_N alone; carry: X of another xor2_cpl_1 drives A, and our library's
+    default_max_fanout is the limit.
+    """
+    path = library_with(tmp_path, "fanout_load : 2.666;", f"fanout_load : {fanout_load(count):.3f};")
+    driver, head, pin = NETS[net]
+    other = "A_N" if pin == "A" else "A"
+    loads = "".join(f"  xor2_cpl_1 X{index} (.{pin}(a), .{other}(o{index}), .B(b), .B_N(b_n), "
+                    f".X(x{index}), .X_N(x_n{index}));\n" for index in range(pins))
+    netlist = f"module fanout_net (a_in, a_in_n, b, b_n);\n  input a_in, a_in_n, b, b_n;\n{head}{loads}endmodule\n"
     script = (f"read_liberty {{{KIT_SLOW}}}\nread_liberty {{{path}}}\nread_verilog fanout.v\n"
               "link_design fanout_net\nreport_check_types -max_fanout\n")
-    text = sta.run_sta(tmp_path / f"fanout_{pins}", script, netlist)
-    rows = [line for line in text.splitlines() if line.startswith("XD/Y")]
+    text = sta.run_sta(tmp_path / f"fanout_{net}_{pins}", script, netlist)
+    rows = [line for line in text.splitlines() if line.startswith(driver)]
     assert len(rows) == 1, text
-    match = re.match(r"^XD/Y\s+8\s+\d+\s+\S*\s+\((MET|VIOLATED)\)$", rows[0])
+    match = re.match(rf"^{re.escape(driver)}\s+8\s+\d+\s+\S*\s+\((MET|VIOLATED)\)$", rows[0])
     assert match, rows[0]
     return match.group(1)
 
@@ -577,27 +587,22 @@ def found_limit():
     return run.stated_limit(cells.load("xor2_cpl_1"))
 
 
-@pytest.mark.parametrize("count", [3, found_limit()], ids=["three", "stated"])
-def test_max_fanout_of_pass_fed_pins(tmp_path, count):
-    assert max_fanout_check(tmp_path, count, count) == "MET"
-    assert max_fanout_check(tmp_path, count, count + 1) == "VIOLATED"
+@pytest.mark.parametrize("net", NETS)
+@pytest.mark.parametrize("count", range(1, 7))
+def test_max_fanout_of_pass_fed_pins(tmp_path, count, net):
+    assert max_fanout_check(tmp_path, count, count, net) == "MET"
+    assert max_fanout_check(tmp_path, count, count + 1, net) == "VIOLATED"
 
 
-# 8 / 10 rounded down to three decimals is 0.8 exactly, and OpenSTA sums the pins'
-# loads in single precision, so ten of them come to just over 8.
-@pytest.mark.xfail(strict=True, reason="ten pins of fanout_load 0.800 sum past max_fanout 8 in "
-                                       "OpenSTA 3.1.0, so the rule lets fewer than N pins fit")
-def test_max_fanout_of_ten_pins(tmp_path):
-    assert max_fanout_check(tmp_path, 10, 10) == "MET"
+def test_stated_limit_is_within_the_rule():
+    assert 1 <= found_limit() <= flow.FANOUT_RULE_LIMIT
 
 
-# The limit was found in the chain arrangement too, where the net also holds the input of the
-# inv_1 that makes A_N, and that pin carries the kit's default fanout_load of 1.
-@pytest.mark.xfail(strict=True, reason="N pins of 8 / N and the complement inverter's input sum to 9 "
-                                       "against max_fanout 8, so STA flags the chain net at the stated N")
-def test_max_fanout_of_the_chain_net(tmp_path):
-    count = found_limit()
-    assert max_fanout_check(tmp_path, count, count, complement=True) == "MET"
+# The case library's pins carry 2.666, which would flag three pins and the complement
+# inverter; the substitution above must have taken effect.
+def test_max_fanout_reads_the_substituted_load(tmp_path):
+    assert max_fanout_check(tmp_path, 2, 3, "chain") == "VIOLATED"
+    assert max_fanout_check(tmp_path, 3, 3, "chain") == "MET"
 
 
 # SEARCH AGAINST STA

@@ -13,6 +13,8 @@ from trpass.spice import workers
 
 PROBE_CORNER = "slow"
 MAX_FANOUT = 8                     # the kit's default_max_fanout
+COMPLEMENT_FANOUT = 1              # the kit's default fanout_load, on the inv_1 that makes a complement rail
+FANOUT_RULE_LIMIT = 6              # past this, (N + 1) pins of (7 / N) no longer exceed 8
 
 
 def netlist_ports(cell, path):
@@ -38,10 +40,14 @@ def lef_area(cell, root):
 
 
 def fanout_load(cell):
+    """N pass-fed pins and the complement inverter fit on one driver, and N + 1 pins alone do not."""
     limit = cell.fanout.get("limit")
     if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
         raise CharError(f"{cell.name}: a pass-fed pin needs a [fanout] limit of at least 1, not {limit!r}")
-    return math.floor(MAX_FANOUT * 1000 / limit) / 1000
+    if limit > FANOUT_RULE_LIMIT:
+        raise CharError(f"{cell.name}: a [fanout] limit of {limit} needs another fanout_load rule; "
+                        f"(7 / N) holds up to N = {FANOUT_RULE_LIMIT}")
+    return math.floor((MAX_FANOUT - COMPLEMENT_FANOUT) * 1000 / limit) / 1000
 
 
 def sources(cell, root):

@@ -30,7 +30,7 @@ One ngspice process runs one rail pair, one side state and one edge of the pair'
 | internal energy of an output | the mean of what VDD delivers and VSS takes back, less the standing current at the end and half the load's CV2 for every switching output, shared evenly between the outputs that switch; a negative entry is an error |
 | internal energy of a pass-fed pin | on a rise, V times the charge beyond that at the first slew (what the driver's supply delivers beyond the pin capacitance); nothing on a fall, because the driver's supply gives nothing then and the charge that the cell's restorer pushes back is in the output's energy |
 | leakage | the power from every source, supplies and input drivers, at the DC operating point of each legal input state; the cell's figure is the mean |
-| fanout_load | on a pass-fed pin, 8 / N rounded down to three decimals, with N the fan-out limit in the cell's description |
+| fanout_load | on a pass-fed pin, 7 / N rounded down to three decimals, with N the fan-out limit in the cell's description, so that N such pins and the `sg13g2_inv_1` that makes the complement rail (the kit's default fanout_load of 1) fit under the kit's `default_max_fanout` of 8 and N + 1 pins do not; the rule holds up to N = 6, and a larger N is refused |
 
 Counting the energy at both rails gives a rising and a falling output the same share of their load's energy. Taken from VDD alone, a falling output of xor2_cmos_1 at typ (A rising with B high, 96.6 ps, 1 fF) gave a negative entry, because VDD took 0.22 fJ back. The rise and the fall together are the same either way, and signoff's energy check compares that sum. The split between the edges is not: charge that an input drives through the cell into VSS adds to one edge and comes off the other (miss:energy_per_edge on signoff/pending, with its cases in tests/test_char_review.py). A run in which no output switches makes no table entry, so its energy is not checked for sign.
 

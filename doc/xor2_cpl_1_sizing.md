@@ -181,7 +181,7 @@ The binding write is A falling in the chain arrangement. STA adds about 100 ps f
 
 At 1 and 2 cells the falling write in the chain arrangement is 9.2 % and 9.0 % faster than STA, close to the lower edge. STA's latest path there runs through the inv_1 that makes A_N and the arc from A_N to X_N, 214 ps of the 374 ps at 1 cell, and that arc was characterised with both rails of the pair switching together.
 
-A pass-fed pin carries a fanout_load of 8 / N, so that in OpenSTA 3.1.0 N such pins on one inv_1 meet the kit's max_fanout of 8 and N + 1 do not (`test_fanout_sta.py`, at 3 cells and at the stated N). With N = 1 this is 8.000. Note that the net of the chain arrangement also holds the input of the inv_1 that makes A_N, whose fanout_load is the kit's default of 1, so at the stated N OpenSTA reports a fanout of 9 against 8 on that net.
+A pass-fed pin carries a fanout_load of 7 / N rounded down to three decimals, 7.000 at the stated N = 1. In OpenSTA 3.1.0 N such pins fit on one driver beside the inv_1 that makes the complement rail, whose fanout_load is the kit's default of 1, and N + 1 pins are flagged against the kit's max_fanout of 8. `test_max_fanout_of_pass_fed_pins` runs this for every N from 1 to 6 on three nets: the chain net (an inv_1 driving A of N cells and the complement inv_1), the pair net (an inv_1 driving A_N alone) and a carry-like net (X of another xor2_cpl_1 driving A, where the limit comes from our library's `default_max_fanout` of 8). The earlier rule of 8 / N gave the chain net a fanout of 9 against 8 at the stated N.
 
 The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it (sha256 beginning 396f238d). The search gave the inv_1 count of 4 and the rows for 1, 2, 4, 5, 8 and 16 cells. The library as `trpass char` wrote it later (sha256 beginning c4be553e) gives the same STA column to the picosecond.
 

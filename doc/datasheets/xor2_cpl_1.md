@@ -16,8 +16,8 @@ The function holds only while every rail pair (A and A_N, B and B_N) is compleme
 
 | pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | 4.76 | 9.35 | 4.66 | 9.27 | 8 |  |
-| A_N | input | 5.20 | 9.73 | 5.10 | 9.66 | 8 |  |
+| A | input | 4.76 | 9.35 | 4.66 | 9.27 | 7 |  |
+| A_N | input | 5.20 | 9.73 | 5.10 | 9.66 | 7 |  |
 | B | input | 3.15 | 3.15 | 3.08 | 3.08 |  |  |
 | B_N | input | 2.80 | 2.80 | 2.73 | 2.73 |  |  |
 | X | output |  |  |  |  |  | 300.0 |
