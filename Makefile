@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CORNERS := typ slow
 
-.PHONY: setup cells views extracted lib verilog datasheets bench publish signoff report test clean
+.PHONY: setup cells views extracted lib context verilog datasheets bench publish signoff report test clean
 
 setup: $(VENV)/.installed
 
@@ -21,7 +21,7 @@ $(VENV)/.installed: pyproject.toml
 cells: setup
 	$(TRPASS) layout $(CELLS)
 
-views: cells lib verilog
+views: cells lib context verilog
 
 extracted: cells
 	signoff extract signoff/trpass.toml $(CELLS)
@@ -30,10 +30,17 @@ extracted: cells
 lib: setup extracted
 	$(TRPASS) char $(CELLS) $(addprefix --corner ,$(CORNERS))
 
+# ngspice against OpenSTA on the nets of a block, and the late cell derate of each corner
+CONTEXT := $(VENV)/bin/python benches/context/run.py $(addprefix --cell ,$(CELLS)) \
+	$(addprefix --corner ,$(CORNERS)) --lib-dir build/lib --netlist-dir build/extracted
+
+context: setup extracted lib
+	$(CONTEXT)
+
 verilog: lib
 	$(TRPASS) verilog $(CELLS)
 
-# datasheets read the committed views
+# datasheets read the committed views and reports/context.md
 datasheets: setup
 	$(TRPASS) datasheet $(CELLS) --lib-dir lib
 
@@ -53,13 +60,16 @@ publish: views
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
+	cp build/lib/trpass_derate_*.sdc lib/
 	cp build/verilog/*.v verilog/
+	$(CONTEXT) --report reports/context.md
 	$(MAKE) datasheets
 
 signoff: views
 	signoff run signoff/trpass.toml
 
 report: signoff bench
+	$(CONTEXT) --report reports/context.md
 
 test: setup
 	$(VENV)/bin/python -m pytest -q

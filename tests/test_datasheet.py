@@ -35,6 +35,7 @@ def project(tmp_path):
     shutil.copytree(CASES / "cells", tmp_path / "cells")
     shutil.copytree(CASES / "lef", tmp_path / "lef")
     shutil.copytree(CASES / "lib", tmp_path / "lib")
+    shutil.copytree(CASES / "reports", tmp_path / "reports")
     shutil.copytree(ROOT / "tech", tmp_path / "tech")
     for name, width in WIDTHS.items():
         draw(tmp_path / "build" / "gds" / f"{name}.gds", name, width)
@@ -120,6 +121,44 @@ def test_figures_equal_the_liberty_values(project):
     assert "every rail pair (A and A_N, B and B_N) is complementary" in text
 
 
+def test_context_figures_equal_the_report(project):
+    assert rows(sheet(project, "xor2_dual_1"), "Timing in context") == [
+        ["A A_N", "typ", "-3.0", "+40.1", "1.12", "-1.5", "+44.2", "yes"],
+        ["A A_N", "slow", "-2.0", "+60.3", "1.21", "+0.5", "+70.8", "yes"],
+        ["B B_N", "typ", "-14.2", "+2.0", "1.12", "-9.6", "+13.0", "yes"],
+        ["B B_N", "slow", "-17.0", "-1.0", "1.21", "-10.1", "+9.9", "no"],
+    ]
+    assert rows(sheet(project, "xor2_case_1"), "Timing in context")[0] == [
+        "A", "typ", "+4.1", "+9.0", "1.00", "+4.1", "+9.0", "yes"]
+
+
+def test_context_bound_just_inside_and_just_past(project):
+    context = project / "reports" / "context.md"
+    text = context.read_text()
+    context.write_text(text.replace("| 1.21 | -10.1 | 9.9 |", "| 1.21 | -10.0 | 9.9 |"))
+    assert rows(sheet(project, "xor2_dual_1"), "Timing in context")[3][-1] == "yes"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| xor2_dual_1 | slow | B |", "| xor2_dual_1 | slow | C |", "no summary row of xor2_dual_1 for B at slow"),
+    ("| xor2_dual_1 | typ | A | -3.0 |", "| xor2_dual_1 | typ | A | -3.x |", "not a number"),
+    ("| 1.21 | -10.1 | 9.9 |", "| 1.21 | -10.1 |", "has 7 entries"),
+    ("| STA fastest (%) |", "| STA fast (%) |", "no summary table"),
+    ("| xor2_dual_1 | slow | A |", "| xor2_dual_1 | slow | B |", "given twice"),
+])
+def test_garbled_context_report_fails(project, old, new, message):
+    context = project / "reports" / "context.md"
+    text = context.read_text()
+    assert old in text
+    context.write_text(text.replace(old, new, 1))
+    fails(project, message)
+
+
+def test_missing_context_report_fails(project):
+    (project / "reports" / "context.md").unlink()
+    fails(project, "reports/context.md; run the context bench")
+
+
 def test_single_rail_page(project):
     text = sheet(project, "xor2_case_1")
     assert rows(text, "Size") == [["13", "3.84", "3.78", "14.5152", "8"]]
@@ -143,7 +182,7 @@ def test_first_line_sources_and_a_second_build_match(project):
     for name in ("lib/trpass_typ_1p20V_25C.lib", "lib/trpass_slow_1p08V_125C.lib",
                  "`trpass char xor2_dual_1 --corner typ --corner slow`", "build/extracted/xor2_dual_1.spice",
                  "`signoff extract`", "lef/xor2_dual_1.lef", "`trpass layout xor2_dual_1`",
-                 "cells/xor2_dual_1/xor2_dual_1.cdl", "build/gds/xor2_dual_1.gds"):
+                 "cells/xor2_dual_1/xor2_dual_1.cdl", "build/gds/xor2_dual_1.gds", "reports/context.md"):
         assert name in sources
     assert "![xor2_dual_1 layout](xor2_dual_1.png)" in text
     assert sheet(project, "xor2_dual_1") == text

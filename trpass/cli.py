@@ -199,8 +199,10 @@ def verilog(root, cell_names, library_path):
 @click.argument("cell_names", metavar="CELL", nargs=-1, required=True)
 @click.option("--lib-dir", type=click.Path(file_okay=False, path_type=Path), default=None,
               help="folder of the corner libraries  [default: build/lib]")
+@click.option("--context", type=click.Path(dir_okay=False, path_type=Path), default=None,
+              help="the context bench's report  [default: reports/context.md]")
 @click.pass_obj
-def datasheet(root, cell_names, lib_dir):
+def datasheet(root, cell_names, lib_dir, context):
     """Write the one-page datasheet of each cell into doc/datasheets."""
     from trpass import datasheet as sheets
     from trpass import template
@@ -220,7 +222,7 @@ def datasheet(root, cell_names, lib_dir):
     for name in cell_names:
         cell = load_cell(root, name)
         files = {"lef": root / "lef" / f"{cell.name}.lef", "gds": root / "build" / "gds" / f"{cell.name}.gds",
-                 "cdl": cell.schematic}
+                 "cdl": cell.schematic, "context": context or root / "reports" / "context.md"}
         labels = {key: source(root, path) for key, path in files.items()}
         labels.update({corner: source(root, library.path) for corner, library in libraries.items()})
         try:

@@ -14,6 +14,9 @@ ENERGY = {"rise": "rise_power", "fall": "fall_power"}
 WIDTH = 1200                # picture width in pixels
 LIMIT = 200_000             # largest picture in bytes
 NANOWATT = 1000.0           # leakage from this many pW on is given in nW
+CONTEXT_BOUND = -10.0       # STA against ngspice in a block's arrangement, per cent
+CONTEXT_HEADER = ["cell", "corner", "input", "STA fastest (%)", "STA slowest (%)", "derate",
+                  "STA fastest, derated (%)", "STA slowest, derated (%)"]
 
 
 class DatasheetError(Exception):
@@ -201,6 +204,47 @@ def trim(value, places):
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
+# TIMING IN CONTEXT
+def context_rows(cell, path):
+    """The context bench's summary rows of one cell: {(corner, input): (fastest, slowest, derate,
+    fastest derated, slowest derated)}, with every corner and input pair present."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run the context bench (make report)")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    header = "| " + " | ".join(CONTEXT_HEADER) + " |"
+    if header not in lines:
+        raise DatasheetError(f"{path}: no summary table with the header {header}")
+    found = {}
+    for line in lines[lines.index(header) + 2:]:
+        if not line.startswith("|"):
+            break
+        entries = [entry.strip() for entry in line.strip("|").split("|")]
+        if len(entries) != len(CONTEXT_HEADER):
+            raise DatasheetError(f"{path}: a summary row has {len(entries)} entries: {line}")
+        if entries[0] != cell.name:
+            continue
+        try:
+            figures = tuple(float(entry) for entry in entries[3:])
+        except ValueError:
+            raise DatasheetError(f"{path}: a summary row of {cell.name} has a figure that is not a number: "
+                                 f"{line}") from None
+        key = (entries[1], entries[2])
+        if key in found:
+            raise DatasheetError(f"{path}: {cell.name} {key[0]} {key[1]} is given twice")
+        found[key] = figures
+    wanted = {(corner, pin) for corner in CORNERS for pin, _ in cell.rail_pairs}
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise DatasheetError(f"{path}: no summary row of {cell.name} for "
+                             + ", ".join(f"{pin} at {corner}" for corner, pin in missing))
+    return {key: found[key] for key in sorted(wanted, key=lambda key: (key[1], CORNERS.index(key[0])))}
+
+
+def signed(value):
+    return f"{value:+.1f}"
+
+
 def leakage_unit(values):
     """Unit, scale from pW and decimal places of a leakage table."""
     return ("nW", 1e-3, 3) if max(abs(value) for value in values) >= NANOWATT else ("pW", 1, 1)
@@ -221,6 +265,7 @@ def point_sentence(points):
 
 
 def page(cell, libraries, files, labels, site_width):
+    context = context_rows(cell, files["context"])
     found = corners(cell, libraries)
     outputs = functions(cell, found)
     pin_rows = pins(cell, found)
@@ -279,6 +324,27 @@ def page(cell, libraries, files, labels, site_width):
                          "internal energy (fJ)", "pin"], rows)
     text += [""]
 
+    text += ["## Timing in context", "",
+             "In a block every input is driven by `sg13g2_inv_1`, a complement rail comes from one more inv_1 "
+             "on the true rail (chain) or from its own inv_1 (pair), and each output drives two inv_1. "
+             "The context bench times that net on the extracted cell with ngspice and with OpenSTA, from the "
+             "input of the driver to the output. The error is STA's delay over ngspice's less one, so a "
+             "negative error is an optimistic STA. Each figure is the worst either way over both "
+             "arrangements, every side state and both edges. The bound is that STA is never more than 10 % "
+             "faster. The derated columns hold the late cell derate of lib/trpass_derate_CORNER.sdc, which "
+             "a block's SDC sources.", ""]
+    context_table = []
+    for (corner, pin), (fastest, slowest, derate, fastest_derated, slowest_derated) in context.items():
+        complement = dict(cell.rail_pairs)[pin]
+        context_table.append([f"{pin} {complement}" if complement else pin, corner, signed(fastest),
+                              signed(slowest), f"{derate:.2f}", signed(fastest_derated),
+                              signed(slowest_derated),
+                              "yes" if fastest_derated >= CONTEXT_BOUND else "no"])
+    text += table_lines(["input", "corner", "STA fastest (%)", "STA slowest (%)", "derate",
+                         "STA fastest, derated (%)", "STA slowest, derated (%)", "within the bound"],
+                        context_table)
+    text += [""]
+
     unit, scale, places = leakage_unit([value for row in leak_rows for value in row[1:]])
     text += ["## Leakage", ""]
     text += table_lines(["state", f"typ ({unit})", f"slow ({unit})"],
@@ -291,6 +357,7 @@ def page(cell, libraries, files, labels, site_width):
              "from `signoff extract`.",
              f"- Size: {labels['lef']}, the LEF from `trpass layout {cell.name}`.",
              f"- Transistor count: {labels['cdl']}.",
+             f"- Timing in context: the summary table of {labels['context']}, which names its run.",
              f"- Layout picture: {labels['gds']} from `trpass layout {cell.name}`, drawn with the kit's "
              "layer properties.",
              ""]

@@ -1,0 +1,4 @@
+cell = "xor2_cpl_1"
+corner = "slow"
+arrangement = "chain"
+pair = "B"
