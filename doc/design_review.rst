@@ -129,7 +129,7 @@ The second review worked five cases from the plan and the specification without 
      - The write-margin bench drives each pass source from its own inv_1, but in a block one driver can feed the pass-fed pins of many cells, whose latches or restorers all fight it. Ideal-ramp arcs, STA and Verilog pass while the net stalls above the flip level.
      - high
      - The write-margin bench runs with one driver on N cells, with 3 sigma on every copy. The limit is stated once, in the cell's description, and goes into Liberty with the characterisation. fa_srpl_1 gets the same bench with its own outputs as drivers. Row W4 below replaced the 10 ns window of the first search with a bound on delay.
-     - The fan-out search of the write-margin bench against STA ("xor2_cpl_1 sizing", section Fan-out on one driver), with an inv_1 and with a copy of the cell as the driver. xor2_cpl_1 allows 4 pins on an inv_1 and 1 on its own output, so it states 1 and carries a fanout_load of 8.000 on A and A_N. ``test_max_fanout_of_pass_fed_pins`` shows N such pins meeting the kit's max_fanout in OpenSTA and N + 1 failing, at 3 pins and at the stated N. Two cases fail and stay open as misses on signoff/pending: ten pins of 0.800 sum past 8 in OpenSTA's single precision (``test_max_fanout_of_ten_pins``), and the chain arrangement's net, which also holds the complement inverter's input, is flagged at the stated limit (``test_max_fanout_of_the_chain_net``). The block check is open until Routing, and the SRPL bench until Central adders.
+     - The fan-out search of the write-margin bench against STA ("xor2_cpl_1 sizing", section Fan-out on one driver), with an inv_1 and with a copy of the cell as the driver, whose result goes into the cell's description and, as a fanout_load of 7 / N, into Liberty (row 19). The two misses of the earlier rule of 8 / N are closed there. The block check is open until Routing, and the SRPL bench until Central adders.
    * - S2
      - Tables load both output rails equally, so a rail at 1 fF beside a partner at max_capacitance is timed as if both were light, where a latch or cross-coupled load couples the pair.
      - high
@@ -149,7 +149,7 @@ The second review worked five cases from the plan and the specification without 
      - Liberty would count a latch's fight energy twice on a falling pass-fed pin, once in the output arc, whose energy comes from the supplies, and again in the pin's slew-dependent ``internal_power``.
      - medium
      - A pass-fed pin's ``internal_power`` holds only the energy that its driver delivers, the energy from the cell's own supply stays in the output arc, and the sum is checked against one full transition. This replaces the split of review row 13.
-     - ``test_pass_fed_energy_against_one_full_transition`` on xor2_cpl_1's schematic at typ, against a second simulation of A rising and falling again. At 39 fF on each output the sum of the Liberty entries is within 10 %. At 1 fF it lies 18 % above, because the pin's fall capacitance (charge over swing) holds the charge that the restorer took from the cell's own supply, and STA counts that again as the net's switching energy. That case is an xfail and the row miss:energy_light_load on signoff/pending. Open for xor2_cpl_1 at light loads and for fa_srpl_1.
+     - ``test_pass_fed_energy_against_one_full_transition`` on xor2_cpl_1's schematic at typ, against a second simulation of A rising and falling again. At 39 fF on each output the sum of the Liberty entries is within 10 %. At 1 fF it lay 18 % above, because the pin's fall capacitance (charge over swing) holds the charge that the restorer took from the cell's own supply, and STA counts that again as the net's switching energy. Since the fall capacitance of a pass-fed pin is its charge over 1.30 (row 21) it lies 9.8 % above, within the test's 10 %, and miss:energy_light_load is dropped. Closed for xor2_cpl_1, open for fa_srpl_1.
 
 Review of the write-margin bench
 --------------------------------
@@ -184,7 +184,7 @@ A later review ran the write-margin bench of xor2_cpl_1 on copies of the first r
      - A fan-out limit set by a 10 ns window allowed 20 cells with an 8.5 ns write that STA never sees, and a bound at the kit's max_transition alone would still leave STA several times too fast.
      - high
      - The limit is set by delay (Characterisation). The bench's fan-out search reports, for each count, whether every write flips and the transistor-level time from the driver's input to Vm and to the output at each corner, with the driver's slew and the net's pins stated. Until characterisation compares it with STA, xor2_cpl_1 states an interim limit, the largest count whose write passes Vm within 2.507 ns. The write time was compared once with a calculation from the DC currents of the driver and the held-on restorers charging the measured pin capacitance.
-     - The fan-out search against STA in ``make bench`` ("xor2_cpl_1 sizing", section Delay against STA), with its tests in ``test_fanout_sta.py`` (the STA delay of one net against a hand interpolation of both libraries, and the 10 % bound just inside and just past), and ``test_write_time_by_currents.py``. The limit by delay is 4 pins on an inv_1 and 1 pin on the cell's own output, where the rising write at 2 and 3 pins is 10.3 % faster than STA. Closed for xor2_cpl_1.
+     - The fan-out search against STA in ``make bench`` ("xor2_cpl_1 sizing", section Delay against STA), with its tests in ``test_fanout_sta.py`` (the STA delay of one net against a hand interpolation of both libraries, and the 10 % bound just inside and just past), and ``test_write_time_by_currents.py``. The limit by delay was 4 pins on an inv_1 and 1 pin on the cell's own output, where the rising write at 2 and 3 pins was 10.3 % faster than STA. Since the fall capacitance of a pass-fed pin was lowered (row 21) it is 2 pins on an inv_1 and 8 or more on the cell's own output, so 2. Closed for xor2_cpl_1.
    * - W5
      - The bench drove the pass sources only from inv_1, but in a ripple adder the carry input of a stage is the output of the stage before.
      - high
@@ -250,3 +250,58 @@ A reviewer read the characteriser against the Characterisation section and the i
      - low
      - Loads are rounded to 1 aF.
      - ``test_the_search_finds_a_steep_output``. Closed. The probe window stays 100 ns, and an output slower than that at 300 fF fails its measure.
+
+Review of the Liberty in a block's arrangement
+----------------------------------------------
+
+After the xor2 cells were characterised, a review timed them on the nets that a block builds (every input from ``sg13g2_inv_1``, A_N made from A by one more inv_1 or by its own, two inv_1 on each output), ngspice on the extracted netlists against OpenSTA 3.1.0 with the kit's Liberty and ours. A reviewer then worked cases through the change of the design (section Characterisation, the fanout_load rule and the bullet on Liberty arcs in a block's arrangement). The rows keep the design review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - A fanout_load of 8 / N left no room for the complement inverter. At xor2_cpl_1's stated N = 1 the chain net summed 8.000 on A and 1 for the inv_1 that makes A_N, 9 against the kit's max_fanout of 8, so every block that makes A_N from A was flagged.
+     - high
+     - A pass-fed pin carries 7 / N rounded down to three decimals, so that N pins and the complement inverter fit on one driver and N + 1 pins do not.
+     - ``test_max_fanout_of_pass_fed_pins``: OpenSTA's ``report_check_types -max_fanout`` on a chain, a pair and a carry net, N pins met and N + 1 violated, for every N from 1 to 6. The rows miss:fanout_load_chain_net and miss:fanout_load_ten_pins are dropped. A trial block routed by ORFS with the README's recipe met max_fanout with slack 0 on its chain nets. Closed.
+   * - 20
+     - STA was optimistic on the arcs of a pass cell's gate inputs. xor2_cpl_1 at slow with A from inv_1 gave 190.8 ps from the driver of B to X in OpenSTA against 229.9 ps in ngspice (-17 %), and -20 % with each rail from its own inv_1, while the same arcs agreed within 7 % with A and A_N ideal.
+     - high
+     - The bound: in this arrangement STA is never more than 10 % faster than ngspice on any arc of any cell, at typ and slow. The context bench gives every arc, and each datasheet its worst errors.
+     - The context bench (``make context``), reports/context.md, the datasheets' Timing in context section, and the case of the chain net at slow with B switching in tests/cases/context (``test_chain_b_slow_within_the_bound_with_the_derate``). Our run gives -17.5 % on the review's arc (226.4 ps against 186.8 ps) and -20.9 % at worst. Mended by row 23.
+   * - 21
+     - A pass-fed pin's fall capacitance made STA's driver stage twice too slow (37 ps in ngspice against 71 ps in OpenSTA at one pin on A at slow, 55 ps against 175 ps at four), because most of the charge over swing arrives after the 50 % point.
+     - medium
+     - A capacitance within signoff's factor of 1.35 that brings STA closer is the designer's option. The delay-equivalent capacitance of a falling pin is about 1.6 fF against 9.3 fF of charge, out of reach, and the window's low edge brought both the context table and the cell-driver fan-out comparison closer, so the characteriser writes the fall capacitance of a pass-fed pin as its charge over 1.30.
+     - benches/pin_load and its tests, the comparison in "Characterisation" (section Pass-fed pins), and the fan-out searches against STA run again on the new library ("xor2_cpl_1 sizing", section Fan-out on one driver). Closed.
+   * - 22
+     - The bound did not see a carry chain of pass cells. A schematic model of an SRPL chain at slow switched the last carry 9.8 ns after the input at six stages, while single-stage arcs summed to about 3.2 ns.
+     - high
+     - The 8-stage chain row of each pass adder whose carry feeds the next stage's pass network is also compared with OpenSTA on the same netlist at slow, within the context bound.
+     - The rows library:cell:fa_srpl_1:chain_sta and library:cell:fa_dcvspg_1:chain_sta on signoff/pending. Open until the full adders are drawn.
+   * - 23
+     - The capacitance option cannot mend a gate input's arcs, whose tables signoff holds within 5 % of an ideal-source run, so xor2_cpl_1 would stay past the bound for good.
+     - high
+     - The context bench writes lib/trpass_derate_CORNER.sdc with the least late cell derate, in steps of 0.01, that brings every arc of a cell past the bound within it in both arrangements, confirmed by OpenSTA reading the file. Blocks source it.
+     - xor2_cpl_1 takes 1.15 at typ and 1.19 at slow. The spec rows ``xor2_cpl_1_context`` and ``xor2_cmos_1_context`` in signoff hold the derated error at -10 % or above on signoff's own extraction (-9.7 % at both corners for xor2_cpl_1), the files are under a ``[[rebuilt]]`` row, and ``test_context.py`` tests the choice of the factor (unequal errors in both orders, a factor one step short). The Liberty alone stays optimistic, ``test_chain_b_slow_within_the_bound_without_a_derate`` is an expected failure, and miss:context_without_derate is on signoff/pending. library:cell:xor2_cpl_1:context is dropped.
+   * - 24
+     - The two-sided window of N measures model pessimism, and an estimate from the kit's tables put the whole path at least 25 % slow in STA, so N would be 0.
+     - medium
+     - Not taken. The search with 3 sigma offsets on every copy measured the path within 10 % at one pin then, and at two pins with the lowered fall capacitance of row 21, and the window stays two-sided, because a slow STA is optimistic for hold.
+     - The fan-out searches against STA, run again after the capacitance change of row 21 ("xor2_cpl_1 sizing", section Fan-out on one driver).
+   * - 25
+     - 7 / N as first written was not enough on a net without the complement inverter. A fanout_load of 4 met it at N = 1, and two A_N pins on one inv_1 summed to 8 against 8.
+     - medium
+     - Both nets must flag N + 1 pins. 7 / N rounded down to three decimals does so up to N = 6, and the characteriser refuses a larger N.
+     - The pair and carry nets of ``test_max_fanout_of_pass_fed_pins``, and ``test_fanout_load_leaves_room_for_the_complement_inverter`` (N = 7 and 10 refused). Closed.
+   * - 26
+     - Nets driven by our outputs or by ports were not checked. OpenSTA takes max_fanout from the driver's library, so a carry net of ours is checked only because our Liberty states ``default_max_fanout`` of 8, and a net from a port not at all.
+     - medium
+     - Our Liberty keeps ``default_max_fanout : 8``, and a block's SDC sets ``set_max_fanout 8`` on the design.
+     - The carry net of ``test_max_fanout_of_pass_fed_pins``, driven by X of an xor2_cpl_1. The README's block section asks for the SDC line. The block test is open until Routing.

@@ -386,17 +386,7 @@ def pass_cell(tmp_path_factory):
     return root, path
 
 
-LIGHT_LOAD_MISS = (
-    "a pass-fed pin's fall capacitance (charge over swing, 7.7 fF against 3.9 fF on the rise at typ) holds "
-    "the charge that the restorer puts on the inner node from the cell's own supply, which the output's "
-    "energy already holds, so the net's switching energy counts it again: about 2.7 fJ a pin per cycle, "
-    "18 % of a full transition at 1 fF")
-
-
-@pytest.mark.parametrize("row, column", [
-    (3, 2),
-    pytest.param(3, 0, marks=pytest.mark.xfail(strict=True, reason=LIGHT_LOAD_MISS)),
-])
+@pytest.mark.parametrize("row, column", [(3, 2), (3, 0)])
 def test_pass_fed_energy_against_one_full_transition(pass_cell, tmp_path, row, column):
     # A rises and falls again with B low; the truth is what the cell's rails and the two drivers'
     # supplies deliver, a driver's supply giving V Q on the rise of its pin and nothing on the fall.

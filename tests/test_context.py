@@ -403,8 +403,56 @@ def test_chain_b_slow_within_the_bound_with_the_derate(chain_b_slow):
 @pytest.mark.xfail(strict=True, reason="STA with our Liberty alone is up to 17.5 % faster than "
                    "ngspice on these arcs, because a B edge draws the inner node's charge through "
                    "the pass device from A's driver, which the Liberty holds ideal "
-                   "(library:cell:xor2_cpl_1:context on the pending list)")
+                   "(miss:context_without_derate on the pending list)")
 def test_chain_b_slow_within_the_bound_without_a_derate(chain_b_slow):
     past = [f"{arc.case.name} {arc.output}: {run.percent(arc.error)} %"
             for arc in chain_b_slow if not run.within(arc.error)]
     assert not past
+
+
+# TWO CORNERS IN ONE SESSION
+
+def two_corner_arrival(tmp_path, derate):
+    """OpenSTA's arrival from B to X of one xor2_cpl_1 at each corner of a typ and slow session."""
+    kit = {corner: spice.kit_file("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{name}.lib")
+           for corner, name in (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))}
+    ours = {"typ": ROOT / "lib" / "trpass_typ_1p20V_25C.lib", "slow": LIBRARY}
+    lines = ["define_corners typ slow"]
+    for corner in ("typ", "slow"):
+        lines += [f"read_liberty -corner {corner} {{{kit[corner]}}}",
+                  f"read_liberty -corner {corner} {{{ours[corner]}}}"]
+    lines += ["read_verilog fanout.v", "link_design fanout_net",
+              "set_input_transition 50 [all_inputs]"]
+    if derate:
+        lines.append(f"source {{{derate}}}")
+    lines += ["foreach corner {typ slow} {",
+              "  set path [lindex [find_timing_paths -unconstrained -from [get_ports b] "
+              "-to [get_ports x] -corner $corner -path_delay max] 0]",
+              '  puts "arrival $corner [get_property [lindex [get_property $path points] end] arrival]"',
+              "}"]
+    netlist = ("module fanout_net (a, a_n, b, b_n, x);\n  input a, a_n, b, b_n;\n  output x;\n"
+               "  xor2_cpl_1 X1 (.A(a), .A_N(a_n), .B(b), .B_N(b_n), .X(x), .X_N(x_n));\nendmodule\n")
+    text = run.sta.run_sta(tmp_path / ("none" if derate is None else derate.stem), "\n".join(lines) + "\n",
+                           netlist)
+    found = dict(re.findall(r"^arrival (typ|slow) ([-+0-9.eE]+)$", text, re.MULTILINE))
+    assert set(found) == {"typ", "slow"}, text
+    return {corner: float(value) for corner, value in found.items()}
+
+
+# OpenSTA 3.1.0 binds each instance to the first corner's library cell, so a derate named
+# for the slow library's cell matches nothing, and one named for the typ library's cell
+# applies at both corners.
+@pytest.mark.xfail(strict=True, reason="in one OpenSTA session with both corners the slow derate file "
+                   "matches no instance and moves nothing, with no warning "
+                   "(miss:derate_two_corner_session on the pending list)")
+def test_slow_derate_in_a_two_corner_session(tmp_path):
+    plain = two_corner_arrival(tmp_path, None)
+    derated = two_corner_arrival(tmp_path, DERATE)
+    assert derated["slow"] > plain["slow"] * 1.05
+
+
+def test_typ_derate_in_a_two_corner_session_moves_both_corners(tmp_path):
+    plain = two_corner_arrival(tmp_path, None)
+    derated = two_corner_arrival(tmp_path, ROOT / "lib" / "trpass_derate_typ_1p20V_25C.sdc")
+    assert derated["typ"] > plain["typ"] * 1.05
+    assert derated["slow"] > plain["slow"] * 1.05

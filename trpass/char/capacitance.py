@@ -1,5 +1,11 @@
 from trpass.char.runner import CharError
 
+# A falling pass-fed pin takes most of its charge after the 50 % point, so its charge over
+# swing makes the driver's delay in STA about twice the transistor level's. Its fall
+# capacitance is therefore set to the low edge of signoff's factor of 1.35, with room for
+# the difference between our charge and signoff's.
+PASS_FED_FALL = 1 / 1.30
+
 
 def first_point_charges(cell, results):
     """{pin: ([C of each rise], [C of each fall])} at the grid's first slew and first load."""
@@ -14,11 +20,13 @@ def first_point_charges(cell, results):
     return found
 
 
-def capacitances(cell, results, vdd):
-    """{pin: (rise, fall)} in F: charge over swing in the largest legal state."""
+def capacitances(cell, results, vdd, pass_fed=()):
+    """{pin: (rise, fall)} in F: charge over swing in the largest legal state, the fall of a
+    pass-fed pin scaled by PASS_FED_FALL."""
     found = {}
     for pin, (rises, falls) in first_point_charges(cell, results).items():
         if not rises or not falls:
             raise CharError(f"{cell.name}: no run moves {pin} both ways, so it has no capacitance")
-        found[pin] = (max(rises) / vdd, max(falls) / vdd)
+        fall = max(falls) / vdd
+        found[pin] = (max(rises) / vdd, fall * PASS_FED_FALL if pin in pass_fed else fall)
     return found

@@ -178,7 +178,7 @@ def model(job, corner, limits, results, leaks, area):
     count = len(timing.LOADS)
     shape = (len(slews), count)
     pass_fed = job.pass_fed
-    caps = capacitance.capacitances(cell, results, vdd)
+    caps = capacitance.capacitances(cell, results, vdd, pass_fed)
     energies = power.pin_energy(cell, results, vdd, pass_fed, slews) if pass_fed else {}
     pins = {}
     for pin in cell.inputs:

@@ -68,7 +68,7 @@ export POST_PDN_TCL = $(dir $(DESIGN_CONFIG))block_power.tcl
   ```
 
 - SKIP_PIN_SWAP=1 keeps the resizer from exchanging A and B of a dual-rail cell, which would leave the `_N` rail on the old pin.
-- A pass-fed pin (A and A_N of xor2_cpl_1) carries a `fanout_load` of 7 / N, where N is the cell's fan-out limit (1 for xor2_cpl_1, on its datasheet). N such pins and the inv_1 that makes the complement rail fit on one driver under the kit's `max_fanout` of 8, and one pin more is flagged. The SDC sets `set_max_fanout 8 [current_design]`, because OpenSTA takes the limit from the driver's library and a net driven from a port is otherwise not checked.
+- A pass-fed pin (A and A_N of xor2_cpl_1) carries a `fanout_load` of 7 / N, where N is the cell's fan-out limit (2 for xor2_cpl_1, stated in its description). N such pins and the inv_1 that makes the complement rail fit on one driver under the kit's `max_fanout` of 8, and one pin more is flagged. The SDC sets `set_max_fanout 8 [current_design]`, because OpenSTA takes the limit from the driver's library and a net driven from a port is otherwise not checked.
 - The SDC sources the derate file of the corner that the run times, by absolute path, because the flow reads a copy of the SDC from its results folder. The flow times typ unless `CORNERS` is set, so a plain run sources lib/trpass_derate_typ_1p20V_25C.sdc, and a slow-corner STA with the slow libraries sources lib/trpass_derate_slow_1p08V_125C.sdc. Each file holds a late cell derate for every cell whose STA in a block's arrangement would otherwise be more than 10 % faster than the transistor level ("Characterisation", section Timing in context). In one STA session with both corners, a derate on a library cell of the second corner's library matched no instance and gave no warning, and a derate on the typ library's cell applied at both corners, so such a session cannot hold the slow derate.
 
 A standalone `sta` run stops at `set_dont_touch`, so an SDC for it leaves those lines out.

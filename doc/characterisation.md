@@ -26,7 +26,7 @@ One ngspice process runs one rail pair, one side state and one edge of the pair'
 | table entry | the side state with the largest delay at that grid point, and its slew; side states are grouped by sense, and each group's `when` names the true pins of its states |
 | max_capacitance | the load at which the slowest output slew of the pair, at the slowest input slew at the slow corner, reaches the kit's max_transition of 2.507 ns, found by secant steps to within 0.5 %, or 300 fF where the output is faster there |
 | load index | the kit's (1 fF to 300 fF), or the kit's spacing scaled to end at max_capacitance; an index past max_capacitance or a slew index past 2.507 ns is refused |
-| pin capacitance | charge over swing at the first slew and the first load, rise and fall apart, the largest over the legal side states |
+| pin capacitance | charge over swing at the first slew and the first load, rise and fall apart, the largest over the legal side states; the fall capacitance of a pass-fed pin is that charge over 1.30 (section Pass-fed pins below) |
 | internal energy of an output | the mean of what VDD delivers and VSS takes back, less the standing current at the end and half the load's CV2 for every switching output, shared evenly between the outputs that switch; a negative entry is an error |
 | internal energy of a pass-fed pin | on a rise, V times the charge beyond that at the first slew (what the driver's supply delivers beyond the pin capacitance); nothing on a fall, because the driver's supply gives nothing then and the charge that the cell's restorer pushes back is in the output's energy |
 | leakage | the power from every source, supplies and input drivers, at the DC operating point of each legal input state; the cell's figure is the mean |
@@ -46,9 +46,46 @@ The tests (tests/test_char.py) characterise small cells in tests/cases/char/ and
 
 signoff's arcs check simulates the tables again. In `signoff run signoff/trpass.toml --only arcs` at commit fba7b10, over the 160 delay and slew entries that it drew from the two xor2 cells, the largest difference was 0.21 % (3 ps, xor2_cpl_1 A_N to X_N at slow, 300 fF), and the capacitance, energy and leakage items passed.
 
-## Known miss
+## Pass-fed pins
 
-A pass-fed pin of xor2_cpl_1 takes about twice the charge on its fall as on its rise (9.3 fF against 4.8 fF at typ on A), because on the fall it also discharges the part of the inner node that the restorer pulled up from the cell's own supply. The output's internal energy already holds that charge, and STA counts it again as the net's switching energy from the fall capacitance. For one full transition at 1 fF on each output the sum of the Liberty entries lies 18 % above the second simulation, against 4 % at 39 fF. Liberty has no place for the negative pin energy that would correct it, so the case stays open (miss:energy_light_load on signoff/pending).
+A pass-fed pin (A and A_N of xor2_cpl_1) is not a gate. Its charge over swing on a fall is about twice that on a rise (9.27 fF against 4.66 fF on A at slow), because the fall also discharges the part of the inner node that the restorer pulled up from the cell's own supply, and most of that charge arrives after the driver's 50 % point. Taken as it is, it made STA's inv_1 stage on A twice as slow as ngspice's. The capacitance that gives `sg13g2_inv_1` the same 50 % delay as the real pins was measured with benches/pin_load, an inv_1 from a 20 ps ramp driving 1 or 4 pins of the extracted cell in both arrangements, with B high and low, a plain capacitor in place of the pins found by false position to 0.5 %.
+
+| edge | corner | per pin at 1 pin (fF) | per pin at 4 pins (fF) | charge over swing in Liberty (fF) | signoff's window (fF) |
+|---|---|---|---|---|---|
+| A falls | typ | 1.53 to 1.69 | 1.52 to 1.68 | 9.35 | 6.92 to 12.62 |
+| A falls | slow | 1.56 to 1.71 | 1.55 to 1.71 | 9.27 | 6.87 to 12.52 |
+| A rises | typ | 4.45 to 4.80 | 5.68 to 6.57 | 4.76 | 3.52 to 6.42 |
+| A rises | slow | 4.27 to 4.60 | 5.51 to 6.34 | 4.66 | 3.45 to 6.28 |
+| A_N falls | slow | 1.58 to 1.69 | 1.57 to 1.68 | 9.66 | 7.16 to 13.04 |
+| A_N rises | slow | 4.43 to 6.34 | 6.08 to 6.85 | 5.10 | 3.78 to 6.89 |
+
+The falling pin behaves like 1.6 fF, far below the window that signoff's arcs check allows on the charge over swing (a factor of 1.35), while the rising pin is close to its charge over swing. No value inside the window matches the falling delay, so we tried its low edge. We set the fall capacitance to the charge over swing over 1.30 rather than 1.35, to leave room for the difference between our charge and signoff's (9.27 fF against 9.19 fF on A at slow), and compared STA with ngspice again on the same netlist.
+
+| comparison | Liberty fall capacitance as charge over swing | over 1.30 |
+|---|---|---|
+| context bench, A arcs of xor2_cpl_1 at typ, error from fastest to slowest | +1.8 % to +37.8 % | -2.8 % to +31.2 % |
+| context bench, A arcs at slow | +0.5 % to +37.4 % | -4.1 % to +29.9 % |
+| inv_1 stage on A at slow, 1 pin, A falls (ngspice 33.7 ps) | 67.1 ps | 59.2 ps |
+| fan-out with the cell's own output as the driver, largest difference over 1 to 8 pins | STA 11.5 % slow (2 and 3 pins) | STA 5.9 % fast (8 pins) |
+
+Both the context table and the cell-driver fan-out comparison come closer, so `trpass char` writes the fall capacitance of every pass-fed pin as its charge over swing over 1.30, and the rise capacitance as the charge over swing. The B arcs do not move, because B's driver sees no pass-fed pin. The low value has a cost that STA does not see. After A falls in the chain arrangement, the complement inv_1 gets a faster input slew in STA, which makes STA's A_N rise faster still where it was already fast: at 4 pins at slow STA puts A_N at 329 ps against 379 ps before and 396 to 421 ps in ngspice. The inv_1 fan-out search covers that net, and N follows it.
+
+The change also mends the energy of a full transition. STA counts the fall capacitance again as the net's switching energy, although the restorer's share of that charge is already in the output's internal energy. For one full transition of xor2_cpl_1's A at typ (schematic, slew 0.329 ns) the sum of the Liberty entries now lies 9.8 % above the second simulation at 1 fF on each output, against 18 % before, and 2.5 % above at 39 fF. The bound of that test is 10 %, so the light-load case passes, close to its edge.
+
+The figures come from `build/venv/bin/python benches/pin_load/run.py --jobs 3 --fresh` at commit 8b3ac3f (2.6 min on 3 workers), from the context bench on the library with the lowered fall capacitance (sha256 beginning 2656f672 at typ and 40726bfe at slow, which `trpass char` then wrote byte for byte), and from `benches/write_margin/run.py fanout --fanout-driver cell --fanout-counts 1,2,3,4,5,6,8` against both libraries.
+
+## Timing in context
+
+Liberty arcs are characterised, and signoff's arcs check simulates them again, with every side input held by an ideal source. In a block a pass-fed input is driven by a real inverter, and a B edge of xor2_cpl_1 draws the inner node's charge through the pass device from A's driver, which sags. The context bench (benches/context) times every cell on the nets that a block builds: each input from `sg13g2_inv_1` driven by a 20 ps ramp, the complement rail from one more inv_1 on the true rail (chain) or from its own inv_1 (pair), and two inv_1 on each output. ngspice runs on the extracted netlist and OpenSTA 3.1.0 on the same netlist with the kit's Liberty and ours, for every input pair, side state and edge, from the driver's input to the output. The error is STA's delay over ngspice's less one, and the bound is that no arc has an error below -10 %. reports/context.md gives every arc with its stage split and names its run.
+
+| cell | corner | input | STA fastest (%) | STA slowest (%) | derate | fastest, derated (%) | slowest, derated (%) |
+|---|---|---|---|---|---|---|---|
+| xor2_cmos_1 | typ | A / B | +5.4 / +4.3 | +13.7 / +12.7 | 1.00 | as without | as without |
+| xor2_cmos_1 | slow | A / B | +4.2 / +2.7 | +11.8 / +10.6 | 1.00 | as without | as without |
+| xor2_cpl_1 | typ | A / B | -2.8 / -18.5 | +31.2 / +2.2 | 1.15 | +7.8 / -9.7 | +40.4 / +9.7 |
+| xor2_cpl_1 | slow | A / B | -4.1 / -20.9 | +29.9 / +1.9 | 1.19 | +9.5 / -9.7 | +41.5 / +11.7 |
+
+xor2_cmos_1 is 3 to 14 % slow in STA, the usual pessimism of a table model. xor2_cpl_1's B arcs are up to 20.9 % fast at slow, and no capacitance of a pass-fed pin can mend them, because signoff holds their tables within 5 % of an ideal-source run. The bench therefore writes lib/trpass_derate_CORNER.sdc with a late cell derate (`set_timing_derate -late -cell_delay`) for every cell past the bound, the least factor in steps of 0.01 that brings every arc of that cell within it in both arrangements. It confirms the factor with OpenSTA reading the file, and checks that only our cell's stage moved. The derate is per library cell, so it also slows the A arcs, which were already pessimistic (+41.5 % at slow). Blocks source the file of their corner. signoff's spec rows `xor2_cmos_1_context` and `xor2_cpl_1_context` run the bench on signoff's own extraction and hold the derated error at -10 % or above at typ and slow, and a stretch row prints the error without the derate. A block that does not source the file times the B arcs of xor2_cpl_1 optimistically (miss:context_without_derate on signoff/pending).
 
 ## Run time
 

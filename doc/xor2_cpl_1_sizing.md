@@ -141,7 +141,7 @@ The static margin moves by 1 mV against the schematic. With the wiring parasitic
 
 One inv_1 drives the A pin of N cells and one drives their A_N pin, with B high in every cell, so every cell's restorer fights the same driver. The search writes A falling (N_X fought through MN0) and A rising (N_XN fought through MN2), in both driver arrangements, at every corner, on the extracted netlist. The watched cell carries the 3 sigma offsets of its own fight, and every copy has its pass device and its restorer both 3 sigma stronger. Of the three copy modes that the first search tried on the schematic (this one, the watched cell's offsets, and none), this one gave the lowest limit. This puts 3 sigma on every copy at once, which is pessimistic for independent cells.
 
-The fan-out limit is the largest count up to which every write flips and passes Vm within the kit's max_transition of 2.507 ns at every corner, and every delay from the driver's input to the cell's output at the slow corner is within 10 % of the delay that STA gives for the same net. We search it with two drivers, an inv_1 and the cell's own output (see below), and the lower count stands. For xor2_cpl_1 the inv_1 allows 4 cells and the cell's own output allows 1, so the limit is 1. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check the write at that count.
+The fan-out limit is the largest count up to which every write flips and passes Vm within the kit's max_transition of 2.507 ns at every corner, and every delay from the driver's input to the cell's output at the slow corner is within 10 % of the delay that STA gives for the same net. We search it with two drivers, an inv_1 and the cell's own output (see below), and the lower count stands. For xor2_cpl_1 the inv_1 allows 2 cells and the cell's own output allows 8 or more, so the limit is 2. Before the fall capacitance of A and A_N was lowered ("Characterisation", section Pass-fed pins), the counts were 4 and 1 and the limit was 1. The cell's description states it (`[fanout] limit`, the one place the figure is written), and signoff's spec rows check the write at that count.
 
 Each entry below gives whether every write flips, the worst time from the driver's input at 50 % to the fought node at Vm, and the worst time from the same point to the output (X or X_N) at 50 %. The driver's input is an ideal 100 ps ramp (60 ps from 20 % to 80 %). The net holds the inv_1's output and N pins, and in the chain arrangement also the input of the inv_1 that makes A_N. A time marked late is past 2.507 ns.
 
@@ -163,27 +163,27 @@ Every write in the table flips, and up to 8 cells every write passes Vm within 2
 
 benches/write_margin/sta.py writes the bench's net as a Verilog netlist, with the bench's instance and net names, and OpenSTA 3.1.0 times it with the kit's slow library and our slow Liberty. X and X_N of the watched cell are also output ports, which add no load, so that each is a path endpoint. B and B_N are held by case analysis at the inputs of their inv_1, so only the arcs whose `when` condition holds with B high are timed. Each switching driver input gets a transition of 60 ps. STA's delay of a write is its latest arrival at the outputs that change, from the edge of the driver's input that makes the write. In the pair arrangement both driver inputs switch at time zero. The bench's delay is the time from the driver's input at 50 % to the later of X and X_N at 50 %.
 
-The comparison is made at the slow corner only, because our Liberty exists at typ and slow and slow is the only write-margin corner among them. A write is within the limit when the two delays differ by no more than 10 % of STA's, in either direction. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter.
+The comparison is made at the slow corner only, because our Liberty exists at typ and slow and slow is the only write-margin corner among them. A write is within the limit when the two delays differ by no more than 10 % of STA's, in either direction. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter, against our library as it stands, with the fall capacitance of A and A_N at their charge over swing over 1.30.
 
 | cells | chain, A falls | chain, A rises | pair, A falls | pair, A rises |
 |---|---|---|---|---|
-| 1 | 374 / 339 / -9.2 % | 375 / 377 / +0.5 % | 295 / 299 / +1.3 % | 297 / 301 / +1.5 % |
-| 2 | 471 / 429 / -9.0 % | 475 / 475 / -0.0 % | 353 / 358 / +1.4 % | 357 / 361 / +1.3 % |
-| 3 | 570 / 544 / -4.6 % | 576 / 575 / -0.2 % | 410 / 420 / +2.5 % | 415 / 425 / +2.3 % |
-| 4 | 673 / 687 / +2.2 % | 674 / 673 / -0.2 % | 464 / 483 / +4.1 % | 472 / 490 / +3.8 % |
-| 5 | 776 / 866 / +11.6 % | 771 / 770 / -0.2 % | 519 / 546 / +5.3 % | 528 / 556 / +5.1 % |
-| 6 | 875 / 1087 / +24.2 % | 867 / 864 / -0.3 % | 573 / 610 / +6.4 % | 585 / 622 / +6.3 % |
-| 7 | 974 / 1354 / +39.0 % | 962 / 957 / -0.5 % | 628 / 673 / +7.2 % | 641 / 688 / +7.4 % |
-| 8 | 1071 / 1668 / +55.8 % | 1054 / 1047 / -0.7 % | 679 / 737 / +8.5 % | 694 / 755 / +8.8 % |
-| 16 | 1826 / 6116 / +234.9 % | 1773 / 1846 / +4.1 % | 1074 / 1223 / +13.8 % | 1103 / 1277 / +15.8 % |
+| 1 | 360 / 339 / -5.7 % | 362 / 377 / +4.3 % | 282 / 299 / +6.0 % | 283 / 301 / +6.3 % |
+| 2 | 444 / 429 / -3.4 % | 446 / 475 / +6.7 % | 326 / 358 / +9.8 % | 329 / 361 / +9.9 % |
+| 3 | 530 / 544 / +2.6 % | 536 / 575 / +7.3 % | 371 / 420 / +13.1 % | 376 / 425 / +13.1 % |
+| 4 | 619 / 687 / +11.0 % | 621 / 673 / +8.3 % | 414 / 483 / +16.7 % | 420 / 490 / +16.7 % |
+| 5 | 707 / 866 / +22.5 % | 706 / 770 / +9.0 % | 456 / 546 / +19.9 % | 463 / 556 / +20.0 % |
+| 6 | 790 / 1087 / +37.5 % | 789 / 864 / +9.6 % | 498 / 610 / +22.6 % | 507 / 622 / +22.8 % |
+| 7 | 875 / 1354 / +54.7 % | 872 / 957 / +9.8 % | 540 / 673 / +24.8 % | 550 / 688 / +25.1 % |
+| 8 | 961 / 1668 / +73.6 % | 956 / 1047 / +9.5 % | 582 / 737 / +26.6 % | 594 / 755 / +27.1 % |
+| 16 | 1610 / 6116 / +279.9 % | 1598 / 1846 / +15.6 % | 899 / 1223 / +36.1 % | 923 / 1277 / +38.4 % |
 
-The binding write is A falling in the chain arrangement. STA adds about 100 ps for each cell, while from 5 cells the transistor-level delay grows faster, by 180 ps to 310 ps a cell. There the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off, which the Liberty, characterised on one cell, does not hold. The rising write in the chain arrangement stays within 1 % of STA up to 8 cells. In the pair arrangement both rails switch together, and the error grows slowly, to 8.8 % at 8 cells and past 10 % by 16.
+The binding writes are in the pair arrangement, which pass 10 % at 3 cells. STA adds about 45 ps for each cell there, and the transistor level about 60 ps. The lower fall capacitance took about 13 ps a cell off STA's delay in both arrangements, so the pair arrangement, within 2.5 % at 3 cells before, now binds, and the falling write in the chain arrangement, 9.2 % faster than STA at 1 cell before, is now within 6 %. From 4 cells the falling write in the chain arrangement grows fastest, by 180 ps to 310 ps a cell, because the restorer currents hold A near the switching level of the inv_1 that makes A_N, and the write completes only as A_N and then N_XN rise and turn the restorers off, which the Liberty, characterised on one cell, does not hold.
 
-At 1 and 2 cells the falling write in the chain arrangement is 9.2 % and 9.0 % faster than STA, close to the lower edge. STA's latest path there runs through the inv_1 that makes A_N and the arc from A_N to X_N, 214 ps of the 374 ps at 1 cell, and that arc was characterised with both rails of the pair switching together.
+With the library before the change (sha256 beginning c4be553e, fall capacitance 9.27 fF on A at slow), the same runs gave the inv_1 count of 4, with the falling write in the chain arrangement 9.2 % and 9.0 % faster than STA at 1 and 2 cells and 11.6 % slower at 5 cells. `--against-sta` with a copy of that library reproduces those columns to the picosecond.
 
-A pass-fed pin carries a fanout_load of 7 / N rounded down to three decimals, 7.000 at the stated N = 1. In OpenSTA 3.1.0 N such pins fit on one driver beside the inv_1 that makes the complement rail, whose fanout_load is the kit's default of 1, and N + 1 pins are flagged against the kit's max_fanout of 8. `test_max_fanout_of_pass_fed_pins` runs this for every N from 1 to 6 on three nets: the chain net (an inv_1 driving A of N cells and the complement inv_1), the pair net (an inv_1 driving A_N alone) and a carry-like net (X of another xor2_cpl_1 driving A, where the limit comes from our library's `default_max_fanout` of 8). The earlier rule of 8 / N gave the chain net a fanout of 9 against 8 at the stated N.
+A pass-fed pin carries a fanout_load of 7 / N rounded down to three decimals, 3.500 at the stated N = 2. In OpenSTA 3.1.0 N such pins fit on one driver beside the inv_1 that makes the complement rail, whose fanout_load is the kit's default of 1, and N + 1 pins are flagged against the kit's max_fanout of 8. `test_max_fanout_of_pass_fed_pins` runs this for every N from 1 to 6 on three nets: the chain net (an inv_1 driving A of N cells and the complement inv_1), the pair net (an inv_1 driving A_N alone) and a carry-like net (X of another xor2_cpl_1 driving A, where the limit comes from our library's `default_max_fanout` of 8). The earlier rule of 8 / N gave the chain net a fanout of 9 against 8 at the stated N.
 
-The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it (sha256 beginning 396f238d). The search gave the inv_1 count of 4 and the rows for 1, 2, 4, 5, 8 and 16 cells. The library as `trpass char` wrote it later (sha256 beginning c4be553e) gives the same STA column to the picosecond.
+The figures come from the search against STA and from a run of every count up to 8 (section Commands and run folders), both on the extracted netlist and against build/lib/trpass_slow_1p08V_125C.lib as `trpass char` wrote it with the lowered fall capacitance (sha256 beginning 40726bfe, which differs from the published library only in the fanout_load of 3.500 that follows the new limit). The search gave the inv_1 count of 2 and the rows for 1, 2, 3, 4, 8 and 16 cells.
 
 ### The cell's own output as the driver
 
@@ -202,22 +202,22 @@ In a ripple adder the pass sources of a stage are driven by the outputs of the s
 
 Both rails of the pair come from the copy's outputs and switch close together (85 ps apart in the rising write at 2 cells at slow), as in the pair arrangement, so the restorers turn off early and every write passes Vm well within the bound up to 16 cells. The delay therefore sets the limit.
 
-STA times the same net, with the driving copy and its inv_1 drivers in the netlist. B of the copy and B of every cell are held high by case analysis at the inputs of their inv_1 (drv_b_in and b_in), and the input of the copy's switching inv_1 (drv_a_in) gets a transition of 60 ps. The comparison is the one made for the inv_1 driver. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter.
+STA times the same net, with the driving copy and its inv_1 drivers in the netlist. B of the copy and B of every cell are held high by case analysis at the inputs of their inv_1 (drv_b_in and b_in), and the input of the copy's switching inv_1 (drv_a_in) gets a transition of 60 ps. The comparison is the one made for the inv_1 driver. Each entry gives STA's delay, the transistor-level delay (both in ps) and the error of the latter, first against our library as it stands and then against the library before the change of the fall capacitance.
 
-| cells | A falls | A rises |
-|---|---|---|
-| 1 | 628 / 611 / -2.7 % | 629 / 567 / -9.8 % |
-| 2 | 702 / 676 / -3.7 % | 707 / 634 / -10.3 % |
-| 3 | 768 / 734 / -4.5 % | 774 / 694 / -10.3 % |
-| 4 | 825 / 788 / -4.6 % | 833 / 750 / -10.0 % |
-| 5 | 880 / 839 / -4.7 % | 890 / 804 / -9.7 % |
-| 6 | 935 / 889 / -4.9 % | 947 / 857 / -9.5 % |
-| 8 | 1039 / 988 / -4.9 % | 1053 / 962 / -8.7 % |
-| 16 | 1431 / 1383 / -3.3 % | 1459 / 1391 / -4.6 % |
+| cells | A falls | A rises | A falls, earlier library | A rises, earlier library |
+|---|---|---|---|---|
+| 1 | 598 / 611 / +2.3 % | 598 / 567 / -5.0 % | 628 / 611 / -2.7 % | 629 / 567 / -9.8 % |
+| 2 | 654 / 676 / +3.4 % | 657 / 634 / -3.5 % | 702 / 676 / -3.7 % | 707 / 634 / -10.3 % |
+| 3 | 712 / 734 / +3.1 % | 717 / 694 / -3.2 % | 768 / 734 / -4.5 % | 774 / 694 / -10.3 % |
+| 4 | 759 / 788 / +3.8 % | 764 / 750 / -1.9 % | 825 / 788 / -4.6 % | 833 / 750 / -10.0 % |
+| 5 | 803 / 839 / +4.5 % | 810 / 804 / -0.7 % | 880 / 839 / -4.7 % | 890 / 804 / -9.7 % |
+| 6 | 846 / 889 / +5.2 % | 854 / 857 / +0.3 % | 935 / 889 / -4.9 % | 947 / 857 / -9.5 % |
+| 8 | 930 / 988 / +6.2 % | 942 / 962 / +2.2 % | 1039 / 988 / -4.9 % | 1053 / 962 / -8.7 % |
+| 9 | 970 / 1037 / +6.9 % | 982 / 1015 / +3.3 % | | |
 
-The rising write is 9.8 % faster than STA at 1 cell, within the limit, and 10.3 % faster at 2 and 3 cells, past it, so the cell's own output allows 1 cell. From 4 cells the rising write is back within the limit (9.98 % at 4 cells), but the limit must hold at every count up to N. The falling write stays within 5 % of STA at every count.
+With the earlier library the rising write was 10.3 % faster than STA at 2 and 3 cells, so the cell's own output allowed 1 cell. With the lowered fall capacitance every count up to 9 is within 7 %, and the search stops at its cap of 8. The falling write at 16 cells is 11.2 % slower than STA.
 
-The error of the rising write is the difference of two larger ones. At 2 cells we ran the write at slow again with a measure on every net of the path, and read OpenSTA's path report for the same net:
+With the earlier library, the error of the rising write was the difference of two larger ones. At 2 cells we ran the write at slow again with a measure on every net of the path, and read OpenSTA's path report for the same net:
 
 | net | edge | STA (ps) | transistor (ps) |
 |---|---|---|---|
@@ -232,7 +232,7 @@ Each time runs from drv_a_in at 50 % to the net at 50 %. STA's latest path runs 
 
 OpenSTA 3.1.0 takes the slew at each output of the copy as the worst over all of the copy's arcs into it, including the arcs for B low, which case analysis disables. Our library's arcs for B low are as quick as those for B high, and with them removed no delay moves by more than 0.1 ps (`test_fanout_sta.py`). A library whose arcs for B low are slower would make STA slower here.
 
-The run was `build/venv/bin/python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice --fanout-driver cell --against-sta build/lib/trpass_slow_1p08V_125C.lib --runs build/bench/fanout_cell_sta --jobs 3`, against the library at sha256 beginning c4be553e. It took 2.6 min on 3 workers and ended with exit status 1, because the description still stated 4. The rows for 3, 5 and 6 cells come from the same command with `--fanout-counts 1,2,3,4,5,6,8`, which took 1.3 min and read the other counts from the run folders. With the description at 1, the search again read every result from the run folders and ended with exit status 0.
+The run was `build/venv/bin/python benches/write_margin/run.py fanout --cell xor2_cpl_1 --netlist build/extracted/xor2_cpl_1.spice --fanout-driver cell --against-sta build/lib/trpass_slow_1p08V_125C.lib --runs build/bench/fanout_cell_sta --jobs 3`, against the library at sha256 beginning c4be553e. It took 2.6 min on 3 workers and ended with exit status 1, because the description still stated 4. The rows for 3, 5 and 6 cells come from the same command with `--fanout-counts 1,2,3,4,5,6,8`, which took 1.3 min and read the other counts from the run folders. With the description at 1, the search again read every result from the run folders and ended with exit status 0. The columns against the library as it stands come from the search `--fanout-driver cell --fanout-cap 8` against the library at sha256 beginning 40726bfe (4.2 min on 4 workers beside the inv_1 search, exit status 0), which reused those run folders and ran 9 and 16 cells, and from `--fanout-counts 1,2,3,4,5,6,8` against the same library.
 
 An earlier run of the cell driver, without STA, timed from the copy's A pin and also put two inv_1 loads of the copy on each output of X1. Its table is replaced by the one above.
 
@@ -283,10 +283,16 @@ The figures above come from these runs on 8 cores, each with `--jobs` workers as
 | the same with `--fanout-counts 1,2,3,4,5,6,8`, 3 workers | 1.3 min |
 | the search on the cell's own output again with the description at 1, 3 workers | 0.1 min |
 | margin on each netlist of the layout comparison, 4 to 8 workers | 0.3 to 0.5 min each |
+| after the change of the fall capacitance: every count up to 8 on inv_1 against STA, `--fanout-counts 1,2,3,4,5,6,7,8`, 3 workers, beside other runs | 9.1 min |
+| the same against a copy of the earlier library, reading the run folders | 0.2 min |
+| every count on the cell's own output, `--fanout-counts 1,2,3,4,5,6,8`, against the earlier library, 2 workers | 4.4 min |
+| the same against the lowered library, reading the run folders | 0.1 min |
+| the search on inv_1 against the lowered library, 4 workers | 2.9 min |
+| the search on the cell's own output, `--fanout-cap 8`, 4 workers | 4.2 min |
 
 The search against STA first ran on an earlier write of the library, and its STA column matched the later run's to the picosecond. That first run ended with exit status 1, because the description still stated the interim limit of 10, and the search again, with the description at 4, ended with exit status 0. The two later runs read the ngspice results from the run folders, so the counts run simulated only the writes that the search had not run (3, 6 and 7 cells). The schematic runs and the sweep date from before the layout change, which leaves the schematic as it was. The extracted runs are on the 12-site layout and ended with exit status 0. The first inv_1 search, on the 13-site layout, ended with exit status 1, because the description then stated one cell more than the search found once the complement inverter carried its offset. The description was then lowered to the found limit, which the 12-site layout keeps.
 
 ## Open points
 
 - The offsets cover threshold mismatch only, and Vm is taken without mismatch in the output inverter. Both are small against a static margin of 0.43 V.
-- With the cell's own output as the driver, the rising write at 2 and 3 cells is 10.3 % faster than STA, just past the limit, while 4 to 16 cells are within it. The limit of 1 follows the rule as it stands.
+- With an inv_1 driver in the pair arrangement the write at 2 cells, the stated limit, is 9.8 % and 9.9 % slower than STA, close to the bound, and the lowered fall capacitance made STA faster on every inv_1 net. The limit of 2 follows the rule as it stands.
