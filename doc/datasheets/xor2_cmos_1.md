@@ -36,6 +36,17 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 | X | fall | typ | 156.2 | A | 115.3 | B | 8.92 | A |
 | X | fall | slow | 235.4 | A | 188.4 | B | 7.12 | A |
 
+## Timing in context
+
+In a block every input is driven by `sg13g2_inv_1`, a complement rail comes from one more inv_1 on the true rail (chain) or from its own inv_1 (pair), and each output drives two inv_1. The context bench times that net on the extracted cell with ngspice and with OpenSTA, from the input of the driver to the output. The error is STA's delay over ngspice's less one, so a negative error is an optimistic STA. Each figure is the worst either way over both arrangements, every side state and both edges. The bound is that STA is never more than 10 % faster. The derated columns hold the late cell derate of lib/trpass_derate_CORNER.sdc, which a block's SDC sources.
+
+| input | corner | STA fastest (%) | STA slowest (%) | derate | STA fastest, derated (%) | STA slowest, derated (%) | within the bound |
+|---|---|---|---|---|---|---|---|
+| A | typ | +5.4 | +13.7 | 1.00 | +5.4 | +13.7 | yes |
+| A | slow | +4.2 | +11.8 | 1.00 | +4.2 | +11.8 | yes |
+| B | typ | +4.3 | +12.7 | 1.00 | +4.3 | +12.7 | yes |
+| B | slow | +2.7 | +10.6 | 1.00 | +2.7 | +10.6 | yes |
+
 ## Leakage
 
 | state | typ (nW) | slow (nW) |
@@ -51,4 +62,5 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 - Capacitance, timing, energy and leakage: lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib, written by `trpass char xor2_cmos_1 --corner typ --corner slow` on build/extracted/xor2_cmos_1.spice from `signoff extract`.
 - Size: lef/xor2_cmos_1.lef, the LEF from `trpass layout xor2_cmos_1`.
 - Transistor count: cells/xor2_cmos_1/xor2_cmos_1.cdl.
+- Timing in context: the summary table of reports/context.md, which names its run.
 - Layout picture: build/gds/xor2_cmos_1.gds from `trpass layout xor2_cmos_1`, drawn with the kit's layer properties.

@@ -16,8 +16,8 @@ The function holds only while every rail pair (A and A_N, B and B_N) is compleme
 
 | pin | direction | rise capacitance typ (fF) | fall capacitance typ (fF) | rise capacitance slow (fF) | fall capacitance slow (fF) | fanout_load | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | 4.76 | 9.35 | 4.66 | 9.27 | 7 |  |
-| A_N | input | 5.20 | 9.73 | 5.10 | 9.66 | 7 |  |
+| A | input | 4.76 | 7.19 | 4.66 | 7.13 | 3.5 |  |
+| A_N | input | 5.20 | 7.48 | 5.10 | 7.43 | 3.5 |  |
 | B | input | 3.15 | 3.15 | 3.08 | 3.08 |  |  |
 | B_N | input | 2.80 | 2.80 | 2.73 | 2.73 |  |  |
 | X | output |  |  |  |  |  | 300.0 |
@@ -46,6 +46,17 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 | X_N | fall | typ | 227.8 | B B_N | 102.8 | A A_N | 3.85 | B |
 | X_N | fall | slow | 352.0 | B B_N | 169.1 | A A_N | 3.02 | B |
 
+## Timing in context
+
+In a block every input is driven by `sg13g2_inv_1`, a complement rail comes from one more inv_1 on the true rail (chain) or from its own inv_1 (pair), and each output drives two inv_1. The context bench times that net on the extracted cell with ngspice and with OpenSTA, from the input of the driver to the output. The error is STA's delay over ngspice's less one, so a negative error is an optimistic STA. Each figure is the worst either way over both arrangements, every side state and both edges. The bound is that STA is never more than 10 % faster. The derated columns hold the late cell derate of lib/trpass_derate_CORNER.sdc, which a block's SDC sources.
+
+| input | corner | STA fastest (%) | STA slowest (%) | derate | STA fastest, derated (%) | STA slowest, derated (%) | within the bound |
+|---|---|---|---|---|---|---|---|
+| A A_N | typ | -2.8 | +31.2 | 1.15 | +7.8 | +40.4 | yes |
+| A A_N | slow | -4.1 | +29.9 | 1.19 | +9.5 | +41.5 | yes |
+| B B_N | typ | -18.5 | +2.2 | 1.15 | -9.7 | +9.7 | yes |
+| B B_N | slow | -20.9 | +1.9 | 1.19 | -9.7 | +11.7 | yes |
+
 ## Leakage
 
 | state | typ (pW) | slow (pW) |
@@ -61,4 +72,5 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 - Capacitance, timing, energy and leakage: lib/trpass_typ_1p20V_25C.lib and lib/trpass_slow_1p08V_125C.lib, written by `trpass char xor2_cpl_1 --corner typ --corner slow` on build/extracted/xor2_cpl_1.spice from `signoff extract`.
 - Size: lef/xor2_cpl_1.lef, the LEF from `trpass layout xor2_cpl_1`.
 - Transistor count: cells/xor2_cpl_1/xor2_cpl_1.cdl.
+- Timing in context: the summary table of reports/context.md, which names its run.
 - Layout picture: build/gds/xor2_cpl_1.gds from `trpass layout xor2_cpl_1`, drawn with the kit's layer properties.
