@@ -32,7 +32,7 @@ make report    # builds every cell and view, runs signoff and the write-margin b
 make test      # the project's own tests (pytest)
 ```
 
-`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, lark, liberty-parser, numpy, sympy and pytest from PyPI. `make views` builds the GDS and LEF, extracts every cell and characterises it at typ and slow, and writes the Verilog. `make publish` copies the built LEF, Liberty and Verilog over the committed copies and writes the datasheets again. `make bench` extracts every cell and runs the write-margin bench of each ratioed cell (one with a `[fanout]` table in its description), with the fan-out search, on its extracted netlist.
+`make setup` (called by both) creates the virtual environment in build/venv with click, klayout, lark, liberty-parser, numpy, sympy and pytest from PyPI. `make views` builds the GDS and LEF, extracts every cell and characterises it at typ and slow, times every cell on a block's nets and writes the derate files (`make context`), and writes the Verilog. `make publish` copies the built LEF, Liberty, derate files and Verilog over the committed copies, writes reports/context.md and writes the datasheets again. `make bench` extracts every cell and runs the write-margin bench of each ratioed cell (one with a `[fanout]` table in its description), with the fan-out search, on its extracted netlist.
 
 ## Using the library in a block
 
@@ -95,3 +95,7 @@ A standalone `sta` run stops at `set_dont_touch`, so an SDC for it leaves those 
 ## Benches
 
 The write-margin bench (benches/write_margin) serves every ratioed cell: a restorer, latch or cross-coupled load on a pass node that the pass path must overpower. It reads the pins, rail pairs and function from the cell's description and the pass network from its CDL, drives every pin through `sg13g2_inv_1`, and applies 3 sigma gate offsets to the devices that fight. signoff runs it on the extracted netlist as a `[[bench]]` with `[[spec]]` rows at the slow corner and at the project's own sf corner, at 125 C and -40 C.
+
+The context bench (benches/context) times every cell on the nets that a block builds, each input from `sg13g2_inv_1`, a complement rail from one more inv_1 or from its own, and two inv_1 on each output. ngspice on the extracted netlist is compared with OpenSTA and our Liberty, and the bench writes lib/trpass_derate_CORNER.sdc, a late cell derate for every cell whose STA would otherwise be more than 10 % faster. signoff runs it as a `[[bench]]` with a `[[spec]]` row for each cell at typ and slow, and reports/context.md holds its tables.
+
+The pin-load bench (benches/pin_load) finds the capacitance that gives `sg13g2_inv_1` the same 50 % delay as the pass-fed pins of xor2_cpl_1, at 1 and 4 pins, and compares it with the Liberty capacitance and signoff's window ("Characterisation", section Pass-fed pins).
