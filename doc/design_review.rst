@@ -269,16 +269,16 @@ After the xor2 cells were characterised, a review timed them on the nets that a 
      - A fanout_load of 8 / N left no room for the complement inverter. At xor2_cpl_1's stated N = 1 the chain net summed 8.000 on A and 1 for the inv_1 that makes A_N, 9 against the kit's max_fanout of 8, so every block that makes A_N from A was flagged.
      - high
      - A pass-fed pin carries 7 / N rounded down to three decimals, so that N pins and the complement inverter fit on one driver and N + 1 pins do not.
-     - ``test_max_fanout_of_pass_fed_pins``: OpenSTA's ``report_check_types -max_fanout`` on a chain, a pair and a carry net, N pins met and N + 1 violated, for every N from 1 to 6. The rows miss:fanout_load_chain_net and miss:fanout_load_ten_pins are dropped. A trial block routed by ORFS with the README's recipe met max_fanout with slack 0 on its chain nets. Closed.
+     - ``test_max_fanout_of_pass_fed_pins``: OpenSTA's ``report_check_types -max_fanout`` on a chain, a pair and a carry net, N pins met and N + 1 violated, for every N from 1 to 6. The rows miss:fanout_load_chain_net and miss:fanout_load_ten_pins are dropped. A trial block routed by ORFS with the README's recipe, at the earlier limit of 1 (fanout_load 7.000) and before the derate files existed, met max_fanout with slack 0 on its chain nets. Closed.
    * - 20
      - STA was optimistic on the arcs of a pass cell's gate inputs. xor2_cpl_1 at slow with A from inv_1 gave 190.8 ps from the driver of B to X in OpenSTA against 229.9 ps in ngspice (-17 %), and -20 % with each rail from its own inv_1, while the same arcs agreed within 7 % with A and A_N ideal.
      - high
      - The bound: in this arrangement STA is never more than 10 % faster than ngspice on any arc of any cell, at typ and slow. The context bench gives every arc, and each datasheet its worst errors.
-     - The context bench (``make context``), reports/context.md, the datasheets' Timing in context section, and the case of the chain net at slow with B switching in tests/cases/context (``test_chain_b_slow_within_the_bound_with_the_derate``). Our run gives -17.5 % on the review's arc (226.4 ps against 186.8 ps) and -20.9 % at worst. Mended by row 23.
+     - The context bench (``make context``), reports/context.md, the datasheets' Timing in context section, and the case of the chain net at slow with B switching in tests/cases/context (``test_chain_b_slow_within_the_bound_with_the_derate``). Our run gives -17.5 % on the review's arc (226.4 ps against 186.8 ps), and -22.5 % at worst with one inv_1 on each output. Mended by row 23.
    * - 21
      - A pass-fed pin's fall capacitance made STA's driver stage twice too slow (37 ps in ngspice against 71 ps in OpenSTA at one pin on A at slow, 55 ps against 175 ps at four), because most of the charge over swing arrives after the 50 % point.
      - medium
-     - A capacitance within signoff's factor of 1.35 that brings STA closer is the designer's option. The delay-equivalent capacitance of a falling pin is about 1.6 fF against 9.3 fF of charge, out of reach, and the window's low edge brought both the context table and the cell-driver fan-out comparison closer, so the characteriser writes the fall capacitance of a pass-fed pin as its charge over 1.30.
+     - A capacitance within a factor of 1.35 of the charge over swing that brings STA closer is the designer's option. The delay-equivalent capacitance of a falling pin is about 1.6 fF against 9.3 fF of charge, out of reach, and the low edge of the window on the fall charge brought both the context table and the cell-driver fan-out comparison closer, so the characteriser writes the fall capacitance of a pass-fed pin as its charge over 1.30.
      - benches/pin_load and its tests, the comparison in "Characterisation" (section Pass-fed pins), and the fan-out searches against STA run again on the new library ("xor2_cpl_1 sizing", section Fan-out on one driver). Closed.
    * - 22
      - The bound did not see a carry chain of pass cells. A schematic model of an SRPL chain at slow switched the last carry 9.8 ns after the input at six stages, while single-stage arcs summed to about 3.2 ns.
@@ -289,14 +289,14 @@ After the xor2 cells were characterised, a review timed them on the nets that a 
      - The capacitance option cannot mend a gate input's arcs, whose tables signoff holds within 5 % of an ideal-source run, so xor2_cpl_1 would stay past the bound for good.
      - high
      - The context bench writes lib/trpass_derate_CORNER.sdc with the least late cell derate, in steps of 0.01, that brings every arc of a cell past the bound within it in both arrangements, confirmed by OpenSTA reading the file. Blocks source it.
-     - xor2_cpl_1 takes 1.15 at typ and 1.19 at slow. The spec rows ``xor2_cpl_1_context`` and ``xor2_cmos_1_context`` in signoff hold the derated error at -10 % or above on signoff's own extraction (-9.7 % at both corners for xor2_cpl_1), the files are under a ``[[rebuilt]]`` row, and ``test_context.py`` tests the choice of the factor (unequal errors in both orders, a factor one step short). The Liberty alone stays optimistic, ``test_chain_b_slow_within_the_bound_without_a_derate`` is an expected failure, and miss:context_without_derate is on signoff/pending. library:cell:xor2_cpl_1:context is dropped.
+     - xor2_cpl_1 takes 1.19 at typ and 1.23 at slow, set by one inv_1 on each output (row K1). The spec rows ``xor2_cpl_1_context`` and ``xor2_cmos_1_context`` in signoff hold the derated error at -10 % or above on signoff's own extraction, the files are under a ``[[rebuilt]]`` row, and ``test_context.py`` tests the choice of the factor (unequal errors in both orders, a factor one step short). The Liberty alone stays optimistic, ``test_chain_b_slow_within_the_bound_without_a_derate`` is an expected failure, and miss:context_without_derate is on signoff/pending. library:cell:xor2_cpl_1:context is dropped.
    * - 24
      - The two-sided window of N measures model pessimism, and an estimate from the kit's tables put the whole path at least 25 % slow in STA, so N would be 0.
      - medium
      - Not taken. The search with 3 sigma offsets on every copy measured the path within 10 % at one pin then, and at two pins with the lowered fall capacitance of row 21, and the window stays two-sided, because a slow STA is optimistic for hold.
      - The fan-out searches against STA, run again after the capacitance change of row 21 ("xor2_cpl_1 sizing", section Fan-out on one driver).
    * - 25
-     - 7 / N as first written was not enough on a net without the complement inverter. A fanout_load of 4 met it at N = 1, and two A_N pins on one inv_1 summed to 8 against 8.
+     - The rule as first written at review made room for the complement inverter on the chain net only, which is not enough on a net without that inverter. A fanout_load of 4 met it at N = 1, and two A_N pins on one inv_1 summed to 8 against 8.
      - medium
      - Both nets must flag N + 1 pins. 7 / N rounded down to three decimals does so up to N = 6, and the characteriser refuses a larger N.
      - The pair and carry nets of ``test_max_fanout_of_pass_fed_pins``, and ``test_fanout_load_leaves_room_for_the_complement_inverter`` (N = 7 and 10 refused). Closed.
@@ -305,3 +305,59 @@ After the xor2 cells were characterised, a review timed them on the nets that a 
      - medium
      - Our Liberty keeps ``default_max_fanout : 8``, and a block's SDC sets ``set_max_fanout 8`` on the design.
      - The carry net of ``test_max_fanout_of_pass_fed_pins``, driven by X of an xor2_cpl_1. The README's block section asks for the SDC line. The block test is open until Routing.
+
+Review of the context and pin-load benches
+------------------------------------------
+
+A reviewer read the change that brought rows 19 to 26 in, reran the context bench with the committed views, and wrote each fault as a failing case. Rows K1, K3, K4, K5 and K6 were mended, and K2 is a case that stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The derate was fitted with two inv_1 on each output only. With one, the committed 1.19 at slow left four B arcs of xor2_cpl_1 at -11.9 % (pair arrangement, B falling with A = 1, ngspice 150.4 ps against STA 132.4 ps), and 1.15 at typ left -12.0 %.
+     - high
+     - The bench also runs every arc with one inv_1 on each output, and the derate is fitted over both loads: 1.23 at slow and 1.19 at typ.
+     - The context bench and its spec rows, and the case of the chain net, which now holds both loads. An output with no load at all (a port) needed 1.25 in the review and is not in the bench. Closed.
+   * - K2
+     - Two xor2_cpl_1 on the same A, A_N, B and B_N drivers gave -23.5 % at slow with the derate of 1.19, because both inner nodes draw their charge from A's driver on the same B edge.
+     - medium
+     - None yet. The factor that the net would need (1.64 at slow) would make the A arcs about 70 % pessimistic, so the choice between a larger derate, a fan-out limit on the B edge and a cell that drives its pass sources inside belongs to the next review of the design.
+     - ``test_committed_derate_holds_with_two_cells_on_the_same_drivers``, an expected failure (-23.3 % with 1.23), and miss:derate_shared_drivers on signoff/pending. Open.
+   * - K3
+     - The notes read signoff's window on a pass-fed pin's capacitance as a factor of 1.35 on the fall charge alone, while signoff's arcs check pools the rise and fall charges of the pin.
+     - medium
+     - The notes and the characteriser's comment say that we hold each edge's capacitance within 1.35 of its own charge, which is stricter than signoff's check.
+     - "Characterisation", section Pass-fed pins. Closed.
+   * - K4
+     - The datasheet judged the bound on the summary's rounded figure, so an arc at -10.04 % read -10.0 and "yes" while the bench counted it past.
+     - low
+     - The summary rounds the fastest error down and the slowest up.
+     - ``test_summary_rounds_toward_the_worse_side`` and ``test_arc_just_past_the_bound_reads_past_in_the_summary``. Closed.
+   * - K5
+     - The datasheet took the derate from the report and never compared it with the derate file that blocks source.
+     - low
+     - The datasheet fails unless the report's derate of each corner is the one that the derate file beside that corner's Liberty gives the cell.
+     - ``test_derate_differing_from_the_derate_file_fails`` and ``test_missing_derate_file_fails``. Closed.
+   * - K6
+     - A derate file that named one cell twice was read without a word, the last line winning.
+     - low
+     - One reader of derate files (trpass/derate.py) serves the bench and the datasheet, and refuses a cell named twice, another library and a garbled line.
+     - ``test_derate_file_naming_a_cell_twice_or_another_library_fails`` and the datasheet cases above. Closed.
+   * - K7
+     - The pin-load bench reused a run folder whose kit models or ngspice version had changed.
+     - low
+     - Each run folder holds the models' digest and the ngspice version, as the context bench's do.
+     - No test. The digest is written beside every deck, as the context bench does. Closed.
+   * - K8
+     - Document slips: the README said our Liberty was measured with inv_1 drivers, row 19 cited a trial block run before the limit of 2 and the derate files, row 25 named the wrong rule, and the pin-load run was cited as of a commit that did not hold the bench.
+     - low
+     - Each sentence is mended.
+     - Read. Closed.
+

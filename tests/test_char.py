@@ -3,6 +3,7 @@ import math
 import os
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -435,3 +436,20 @@ def test_pass_fed_energy_against_one_full_transition(pass_cell, tmp_path, row, c
     rails = (-(found["qdd"] - found["idd"] * stop) + (found["qss"] - found["iss"] * stop)) * vdd / 2
     drivers = -vdd * (found["qa"] + found["qan"])
     assert stated == pytest.approx(rails + drivers, rel=0.1, abs=0)
+
+
+class Moves:
+    def __init__(self, name, moving):
+        self.name, self.moving = name, moving
+
+
+def test_pass_fed_fall_capacitance_is_the_charge_over_1_30():
+    cell = SimpleNamespace(name="x_1", inputs=["A", "B"])
+    charges = [("A", 1, 4.66e-15), ("A", 0, -9.27e-15), ("B", 1, 3.08e-15), ("B", 0, -3.08e-15)]
+    results = {Moves(f"run{index}", [(pin, level)]): [SimpleNamespace(charge={pin: charge})]
+               for index, (pin, level, charge) in enumerate(charges)}
+    found = capacitance.capacitances(cell, results, 1.0, pass_fed={"A"})
+    assert found["A"] == (pytest.approx(4.66e-15, rel=1e-12, abs=0), pytest.approx(9.27e-15 / 1.30, rel=1e-12, abs=0))
+    assert found["B"] == (pytest.approx(3.08e-15, rel=1e-12, abs=0), pytest.approx(3.08e-15, rel=1e-12, abs=0))
+    plain = capacitance.capacitances(cell, results, 1.0)
+    assert plain["A"][1] == pytest.approx(9.27e-15, rel=1e-12, abs=0)

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -238,7 +239,8 @@ def test_pair_arrangement_ramps_both_rails_and_holds_the_other_pair(cell):
 def test_single_rail_cell_runs_once():
     cell = cells.load("xor2_cmos_1")
     assert run.arrangements(cell) == ("single",)
-    assert len(run.cell_cases(cell)) == 4
+    assert len(run.cell_cases(cell)) == 4 * len(run.LOADS)
+    assert len(run.cell_cases(cell, loads=(2,))) == 4
 
 
 # DERATE
@@ -390,7 +392,7 @@ def chain_b_slow(tmp_path_factory):
     factor = run.derate_in(DERATE, bench.library_name, cell.name)
     run.confirm_all(items, arcs, [(DERATE, factor)] * len(items), 2)
     found = [arc for case_list in arcs for arc in case_list]
-    assert len(found) == 8
+    assert len(found) == 8 * len(run.LOADS)
     return found
 
 
@@ -456,3 +458,72 @@ def test_typ_derate_in_a_two_corner_session_moves_both_corners(tmp_path):
     derated = two_corner_arrival(tmp_path, ROOT / "lib" / "trpass_derate_typ_1p20V_25C.sdc")
     assert derated["typ"] > plain["typ"] * 1.05
     assert derated["slow"] > plain["slow"] * 1.05
+
+
+# SUMMARY AND DERATE FILE
+
+@pytest.mark.parametrize("value, fastest, slowest", [
+    (-0.1004, "-10.1", "-10.0"),
+    (-0.0970, "-9.7", "-9.7"),
+    (-0.097000001, "-9.8", "-9.7"),
+    (0.0971, "+9.7", "+9.8"),
+])
+def test_summary_rounds_toward_the_worse_side(value, fastest, slowest):
+    assert run.percent_toward(value, math.floor) == fastest
+    assert run.percent_toward(value, math.ceil) == slowest
+
+
+def test_arc_just_past_the_bound_reads_past_in_the_summary():
+    assert not run.within(-0.1004)
+    assert float(run.percent_toward(-0.1004, math.floor)) < run.BOUND * 100
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["set_timing_derate -late -cell_delay 1.19 [get_lib_cells trpass_slow_1p08V_125C/xor2_cpl_1]",
+      "set_timing_derate -late -cell_delay 1.01 [get_lib_cells trpass_slow_1p08V_125C/xor2_cpl_1]"],
+     "derated twice"),
+    (["set_timing_derate -late -cell_delay 1.19 [get_lib_cells trpass_typ_1p20V_25C/xor2_cpl_1]"],
+     "not trpass_slow_1p08V_125C"),
+    (["set_timing_derate -late -cell_delay 1.2 [get_lib_cells trpass_slow_1p08V_125C/xor2_cpl_1]"],
+     "an unexpected line"),
+])
+def test_derate_file_naming_a_cell_twice_or_another_library_fails(tmp_path, lines, message):
+    path = tmp_path / "derate.sdc"
+    path.write_text("\n".join([run.DERATE_HEADER, *lines]) + "\n")
+    with pytest.raises(run.ContextError, match=message):
+        run.derate_in(path, "trpass_slow_1p08V_125C", "xor2_cpl_1")
+
+
+def test_derate_of_another_cell_leaves_this_one_at_one(tmp_path):
+    path = tmp_path / "derate.sdc"
+    path.write_text(run.DERATE_HEADER + "\nset_timing_derate -late -cell_delay 1.19 "
+                    "[get_lib_cells trpass_slow_1p08V_125C/xor2_cmos_1]\n")
+    assert run.derate_in(path, "trpass_slow_1p08V_125C", "xor2_cpl_1") == 1.0
+    assert run.derate_in(path, "trpass_slow_1p08V_125C", "xor2_cmos_1") == 1.19
+
+
+# TWO CELLS ON THE SAME DRIVERS
+
+# The derate is fitted with one cell on each driver. xor2_cpl_1 allows two pass-fed pins on
+# one driver, and where both cells also take the same B edge, each draws its inner node's
+# charge from A's driver at once.
+@pytest.mark.xfail(strict=True, reason="two xor2_cpl_1 on the same A, A_N, B and B_N drivers leave "
+                   "STA about 23 % faster than ngspice on the B arcs at slow with the committed derate "
+                   "(miss:derate_shared_drivers on the pending list)")
+def test_committed_derate_holds_with_two_cells_on_the_same_drivers(tmp_path, monkeypatch):
+    netlist = ROOT / "build" / "extracted" / "xor2_cpl_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; `make extracted` writes it")
+    plain = run.sta.verilog
+    monkeypatch.setattr(run.sta, "verilog", lambda cell, count, mode, written=None, loads=2:
+                        plain(cell, 2, mode, written, loads))
+    cell = cells.load("xor2_cpl_1")
+    bench = run.corner_bench("slow", LIBRARY.parent, tmp_path, fresh=True)
+    bench.netlists[cell.name] = netlist
+    items = [(bench, cell, case) for case in run.cell_cases(cell, pins=["B"], loads=(2,))]
+    arcs = run.measure(items, 2)
+    factor = run.derate_in(DERATE, bench.library_name, cell.name)
+    run.confirm_all(items, arcs, [(DERATE, factor)] * len(items), 2)
+    past = [f"{arc.case.name} {arc.output}: {run.percent(arc.derated_error)} %"
+            for found in arcs for arc in found if not run.within(arc.derated_error)]
+    assert not past

@@ -154,6 +154,27 @@ def test_garbled_context_report_fails(project, old, new, message):
     fails(project, message)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("cell_delay 1.21", "cell_delay 1.25", "gives a derate of 1.21 on A, the derate file 1.25"),
+    ("cell_delay 1.21 [get_lib_cells trpass_slow_1p08V_125C/xor2_dual_1]",
+     "cell_delay 1.21 [get_lib_cells trpass_slow_1p08V_125C/xor2_case_1]", "the derate file 1.00"),
+    ("\nset_timing", "\nset_timing_derate -late -cell_delay 1.30 [get_lib_cells "
+     "trpass_slow_1p08V_125C/xor2_dual_1]\nset_timing", "derated twice"),
+    ("trpass_slow_1p08V_125C/", "trpass_typ_1p20V_25C/", "not trpass_slow_1p08V_125C"),
+])
+def test_derate_differing_from_the_derate_file_fails(project, old, new, message):
+    path = project / "lib" / "trpass_derate_slow_1p08V_125C.sdc"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    fails(project, message)
+
+
+def test_missing_derate_file_fails(project):
+    (project / "lib" / "trpass_derate_typ_1p20V_25C.sdc").unlink()
+    fails(project, "no derate file")
+
+
 def test_missing_context_report_fails(project):
     (project / "reports" / "context.md").unlink()
     fails(project, "reports/context.md; run the context bench")

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from trpass import derate as derates
 from trpass import lef, verilog as liberty
 from trpass.netlist import NetlistError, read_cdl
 
@@ -241,6 +242,22 @@ def context_rows(cell, path):
     return {key: found[key] for key in sorted(wanted, key=lambda key: (key[1], CORNERS.index(key[0])))}
 
 
+def check_derates(cell, context, libraries):
+    """The report's derate of each corner must be the one that the committed derate file
+    beside that corner's Liberty gives the cell."""
+    for corner in CORNERS:
+        path = Path(libraries[corner].path)
+        try:
+            library = derates.library_name(path)
+            given = derates.factor(derates.path(path.parent, library), library, cell.name)
+        except derates.DerateError as error:
+            raise DatasheetError(str(error)) from None
+        for (where, pin), figures in context.items():
+            if where == corner and abs(figures[2] - given) > 1e-9:
+                raise DatasheetError(f"{cell.name} at {corner}: the context report gives a derate of "
+                                     f"{figures[2]:.2f} on {pin}, the derate file {given:.2f}")
+
+
 def signed(value):
     return f"{value:+.1f}"
 
@@ -267,6 +284,7 @@ def point_sentence(points):
 def page(cell, libraries, files, labels, site_width):
     context = context_rows(cell, files["context"])
     found = corners(cell, libraries)
+    check_derates(cell, context, libraries)
     outputs = functions(cell, found)
     pin_rows = pins(cell, found)
     points, figures = {}, {}

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from trpass import cells, spice  # noqa: E402
 from trpass import verilog as liberty  # noqa: E402
-from trpass.char.runner import OPTIONS, corner as char_corner  # noqa: E402
+from trpass.char.runner import OPTIONS, Setup, corner as char_corner  # noqa: E402
 from trpass.netlist import evaluate_function  # noqa: E402
 
 
@@ -313,12 +313,20 @@ class Bench:
         self.netlist_text = check_netlist(self.netlist, cell.name)
         if not spice.stdcell_spice().is_file():
             raise BenchError(f"no kit cell netlist {spice.stdcell_spice()}")
+        self.identity = None
+
+    def kit_identity(self):
+        """The model files and the ngspice version, kept in each run folder so that a change
+        of either runs the deck again."""
+        if self.identity is None:
+            self.identity = Setup().identity
+        return self.identity
 
     def folder(self, edge, name):
         return self.runs / edge.corner / edge.name / name
 
     def run(self, folder, deck, files, names):
-        files = {"pin_load.sp": deck, **files}
+        files = {"pin_load.sp": deck, "kit.identity": self.kit_identity(), **files}
         try:
             spice.run_deck(folder, "pin_load.sp", files, fresh=self.fresh)
         except spice.SpiceError as error:

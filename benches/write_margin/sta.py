@@ -56,11 +56,11 @@ def driver_instances(cell, mode, prefix="", skip=()):
     return ports, lines
 
 
-def cell_instance(cell, name, tag, nets, loaded=None):
+def cell_instance(cell, name, tag, nets, loaded=None, loads=2):
     pins = [f".{pin}({nets.get(pin, pin.lower())})" for pin in [*cell.inputs, *cell.outputs]]
     lines = [f"  {cell.name} {name} ({', '.join(pins)});"]
     for pin in cell.outputs if loaded is None else loaded:
-        for index in range(2):
+        for index in range(loads):
             lines.append(f"  {DRIVER} XL{tag}{pin.upper()}{index} "
                          f"(.A({nets.get(pin, pin.lower())}), .Y(l{tag}_{pin.lower()}{index}));")
     return lines
@@ -85,7 +85,7 @@ def driving_copy(cell, pin):
     return inputs + copy_inputs, lines
 
 
-def verilog(cell, count, mode, written=None):
+def verilog(cell, count, mode, written=None, loads=2):
     """The bench's fan-out net with the bench's instance and net names, and the outputs of
     the watched cell X1 on ports. The cell arrangement needs the written pin."""
     if mode not in ("chain", "pair", "cell"):
@@ -99,7 +99,7 @@ def verilog(cell, count, mode, written=None):
     else:
         inputs, lines = driver_instances(cell, mode)
     outputs = [pin.lower() for pin in cell.outputs]
-    lines += cell_instance(cell, "X1", "", {})
+    lines += cell_instance(cell, "X1", "", {}, loads=loads)
     for index in range(2, count + 1):
         lines += cell_instance(cell, f"XC{index}", f"C{index}",
                                {pin: f"c{index}_{pin.lower()}" for pin in cell.outputs})

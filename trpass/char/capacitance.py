@@ -2,8 +2,8 @@ from trpass.char.runner import CharError
 
 # A falling pass-fed pin takes most of its charge after the 50 % point, so its charge over
 # swing makes the driver's delay in STA about twice the transistor level's. Its fall
-# capacitance is therefore set to the low edge of signoff's factor of 1.35, with room for
-# the difference between our charge and signoff's.
+# capacitance is set near the low edge of the factor of 1.35 that the design allows on the
+# charge of that edge, which signoff's arcs check also accepts.
 PASS_FED_FALL = 1 / 1.30
 
 

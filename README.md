@@ -50,7 +50,7 @@ export POST_PDN_TCL = $(dir $(DESIGN_CONFIG))block_power.tcl
 ```
 
 - Our cells are instantiated by the block's netlist and never chosen by synthesis or the resizer. DONT_USE_CELLS keeps them out of both, because OpenROAD finds `xor2_cmos_1` equivalent to `sg13g2_xor2_1` (our Liberty has no `cell_footprint`).
-- The netlist drives every input of ours from `sg13g2_inv_1`, and makes a complement rail with one more inv_1 on the true rail's net (chain) or with its own inv_1 (pair). Our Liberty and the derate below were measured with these drivers, so they must stay inv_1. `set_dont_touch` on our instances and on these inverters, in the SDC, keeps the resizer from sizing or buffering them.
+- The netlist drives every input of ours from `sg13g2_inv_1`, and makes a complement rail with one more inv_1 on the true rail's net (chain) or with its own inv_1 (pair). The fan-out limit and the derate below were measured with these drivers, so they must stay inv_1. `set_dont_touch` on our instances and on these inverters, in the SDC, keeps the resizer from sizing or buffering them.
 - ORFS reads the block's SDC at synthesis and carries it to the later steps as written by `write_sdc`. A cell that is dont_touch at that point is left out of the power step's `global_connect` (ODB-0383), so its VDD and VSS pins get no net in the database. The POST_PDN_TCL hook connects them with the flag lifted for the call:
 
   ```
@@ -69,7 +69,7 @@ export POST_PDN_TCL = $(dir $(DESIGN_CONFIG))block_power.tcl
 
 - SKIP_PIN_SWAP=1 keeps the resizer from exchanging A and B of a dual-rail cell, which would leave the `_N` rail on the old pin.
 - A pass-fed pin (A and A_N of xor2_cpl_1) carries a `fanout_load` of 7 / N, where N is the cell's fan-out limit (2 for xor2_cpl_1, stated in its description). N such pins and the inv_1 that makes the complement rail fit on one driver under the kit's `max_fanout` of 8, and one pin more is flagged. The SDC sets `set_max_fanout 8 [current_design]`, because OpenSTA takes the limit from the driver's library and a net driven from a port is otherwise not checked.
-- The SDC sources the derate file of the corner that the run times, by absolute path, because the flow reads a copy of the SDC from its results folder. The flow times typ unless `CORNERS` is set, so a plain run sources lib/trpass_derate_typ_1p20V_25C.sdc, and a slow-corner STA with the slow libraries sources lib/trpass_derate_slow_1p08V_125C.sdc. Each file holds a late cell derate for every cell whose STA in a block's arrangement would otherwise be more than 10 % faster than the transistor level ("Characterisation", section Timing in context). In one STA session with both corners, a derate on a library cell of the second corner's library matched no instance and gave no warning, and a derate on the typ library's cell applied at both corners, so such a session cannot hold the slow derate.
+- The SDC sources the derate file of the corner that the run times, by absolute path, because the flow reads a copy of the SDC from its results folder. The flow times typ unless `CORNERS` is set, so a plain run sources lib/trpass_derate_typ_1p20V_25C.sdc, and a slow-corner STA with the slow libraries sources lib/trpass_derate_slow_1p08V_125C.sdc. Each file holds a late cell derate for every cell whose STA in a block's arrangement would otherwise be more than 10 % faster than the transistor level ("Characterisation", section Timing in context). The derate was fitted with one or two inv_1 on each output and one cell on each driver. Two xor2_cpl_1 on the same A and B drivers are still timed up to 23 % fast (miss:derate_shared_drivers on signoff/pending). In one STA session with both corners, a derate on a library cell of the second corner's library matched no instance and gave no warning, and a derate on the typ library's cell applied at both corners, so such a session cannot hold the slow derate.
 
 A standalone `sta` run stops at `set_dont_touch`, so an SDC for it leaves those lines out.
 

@@ -50,7 +50,7 @@ signoff's arcs check simulates the tables again. In `signoff run signoff/trpass.
 
 A pass-fed pin (A and A_N of xor2_cpl_1) is not a gate. Its charge over swing on a fall is about twice that on a rise (9.27 fF against 4.66 fF on A at slow), because the fall also discharges the part of the inner node that the restorer pulled up from the cell's own supply, and most of that charge arrives after the driver's 50 % point. Taken as it is, it made STA's inv_1 stage on A twice as slow as ngspice's. The capacitance that gives `sg13g2_inv_1` the same 50 % delay as the real pins was measured with benches/pin_load, an inv_1 from a 20 ps ramp driving 1 or 4 pins of the extracted cell in both arrangements, with B high and low, a plain capacitor in place of the pins found by false position to 0.5 %.
 
-| edge | corner | per pin at 1 pin (fF) | per pin at 4 pins (fF) | charge over swing in Liberty (fF) | signoff's window (fF) |
+| edge | corner | per pin at 1 pin (fF) | per pin at 4 pins (fF) | charge over swing in Liberty (fF) | charge over 1.35 to charge times 1.35 (fF) |
 |---|---|---|---|---|---|
 | A falls | typ | 1.53 to 1.69 | 1.52 to 1.68 | 9.35 | 6.92 to 12.62 |
 | A falls | slow | 1.56 to 1.71 | 1.55 to 1.71 | 9.27 | 6.87 to 12.52 |
@@ -59,12 +59,12 @@ A pass-fed pin (A and A_N of xor2_cpl_1) is not a gate. Its charge over swing on
 | A_N falls | slow | 1.58 to 1.69 | 1.57 to 1.68 | 9.66 | 7.16 to 13.04 |
 | A_N rises | slow | 4.43 to 6.34 | 6.08 to 6.85 | 5.10 | 3.78 to 6.89 |
 
-The falling pin behaves like 1.6 fF, far below the window that signoff's arcs check allows on the charge over swing (a factor of 1.35), while the rising pin is close to its charge over swing. No value inside the window matches the falling delay, so we tried its low edge. We set the fall capacitance to the charge over swing over 1.30 rather than 1.35, to leave room for the difference between our charge and signoff's (9.27 fF against 9.19 fF on A at slow), and compared STA with ngspice again on the same netlist.
+The falling pin behaves like 1.6 fF, far below the factor of 1.35 that the design allows on the charge over swing of that edge, while the rising pin is close to its charge over swing. No value inside that window matches the falling delay, so we tried its low edge, at the charge over 1.30 to keep clear of the edge, and compared STA with ngspice again on the same netlist. Note that signoff's arcs check is looser: it holds each of the rise, fall and mean capacitance within a factor of 1.35 of the whole range of the pin's charges, rise and fall together (4.76 fF to 9.19 fF on A at slow), so it would accept a fall capacitance down to about 3.5 fF. We keep to the window of the edge's own charge.
 
 | comparison | Liberty fall capacitance as charge over swing | over 1.30 |
 |---|---|---|
-| context bench, A arcs of xor2_cpl_1 at typ, error from fastest to slowest | +1.8 % to +37.8 % | -2.8 % to +31.2 % |
-| context bench, A arcs at slow | +0.5 % to +37.4 % | -4.1 % to +29.9 % |
+| context bench with two inv_1 on each output, A arcs of xor2_cpl_1 at typ, error from fastest to slowest | +1.8 % to +37.8 % | -2.8 % to +31.2 % |
+| the same at slow | +0.5 % to +37.4 % | -4.1 % to +29.9 % |
 | inv_1 stage on A at slow, 1 pin, A falls (ngspice 33.7 ps) | 67.1 ps | 59.2 ps |
 | fan-out with the cell's own output as the driver, largest difference over 1 to 8 pins | STA 11.5 % slow (2 and 3 pins) | STA 5.9 % fast (8 pins) |
 
@@ -72,20 +72,26 @@ Both the context table and the cell-driver fan-out comparison come closer, so `t
 
 The change also mends the energy of a full transition. STA counts the fall capacitance again as the net's switching energy, although the restorer's share of that charge is already in the output's internal energy. For one full transition of xor2_cpl_1's A at typ (schematic, slew 0.329 ns) the sum of the Liberty entries now lies 9.8 % above the second simulation at 1 fF on each output, against 18 % before, and 2.5 % above at 39 fF. The bound of that test is 10 %, so the light-load case passes, close to its edge.
 
-The figures come from `build/venv/bin/python benches/pin_load/run.py --jobs 3 --fresh` at commit 8b3ac3f (2.6 min on 3 workers), from the context bench on the library with the lowered fall capacitance (sha256 beginning 2656f672 at typ and 40726bfe at slow, which `trpass char` then wrote byte for byte), and from `benches/write_margin/run.py fanout --fanout-driver cell --fanout-counts 1,2,3,4,5,6,8` against both libraries.
+The figures come from `build/venv/bin/python benches/pin_load/run.py --jobs 3 --fresh` on commit 8b3ac3f with the bench not yet committed, on the libraries at sha256 beginning 5a44fc83 (typ) and 6d841511 (slow) (2.6 min on 3 workers), from the context bench on the library with the lowered fall capacitance (sha256 beginning 2656f672 at typ and 40726bfe at slow, which `trpass char` then wrote byte for byte), and from `benches/write_margin/run.py fanout --fanout-driver cell --fanout-counts 1,2,3,4,5,6,8` against both libraries.
 
 ## Timing in context
 
-Liberty arcs are characterised, and signoff's arcs check simulates them again, with every side input held by an ideal source. In a block a pass-fed input is driven by a real inverter, and a B edge of xor2_cpl_1 draws the inner node's charge through the pass device from A's driver, which sags. The context bench (benches/context) times every cell on the nets that a block builds: each input from `sg13g2_inv_1` driven by a 20 ps ramp, the complement rail from one more inv_1 on the true rail (chain) or from its own inv_1 (pair), and two inv_1 on each output. ngspice runs on the extracted netlist and OpenSTA 3.1.0 on the same netlist with the kit's Liberty and ours, for every input pair, side state and edge, from the driver's input to the output. The error is STA's delay over ngspice's less one, and the bound is that no arc has an error below -10 %. reports/context.md gives every arc with its stage split and names its run.
+Liberty arcs are characterised, and signoff's arcs check simulates them again, with every side input held by an ideal source. In a block a pass-fed input is driven by a real inverter, and a B edge of xor2_cpl_1 draws the inner node's charge through the pass device from A's driver, which sags. The context bench (benches/context) times every cell on the nets that a block builds: each input from `sg13g2_inv_1` driven by a 20 ps ramp, the complement rail from one more inv_1 on the true rail (chain) or from its own inv_1 (pair), and two inv_1 on each output, or one. ngspice runs on the extracted netlist and OpenSTA 3.1.0 on the same netlist with the kit's Liberty and ours, for every input pair, side state, edge and output load, from the driver's input to the output. The error is STA's delay over ngspice's less one, and the bound is that no arc has an error below -10 %. reports/context.md gives every arc with its stage split and names its run. Its summary rounds the fastest error down and the slowest up, so that no figure reads nearer the bound than its arc.
 
 | cell | corner | input | STA fastest (%) | STA slowest (%) | derate | fastest, derated (%) | slowest, derated (%) |
 |---|---|---|---|---|---|---|---|
-| xor2_cmos_1 | typ | A / B | +5.4 / +4.3 | +13.7 / +12.7 | 1.00 | as without | as without |
-| xor2_cmos_1 | slow | A / B | +4.2 / +2.7 | +11.8 / +10.6 | 1.00 | as without | as without |
-| xor2_cpl_1 | typ | A / B | -2.8 / -18.5 | +31.2 / +2.2 | 1.15 | +7.8 / -9.7 | +40.4 / +9.7 |
-| xor2_cpl_1 | slow | A / B | -4.1 / -20.9 | +29.9 / +1.9 | 1.19 | +9.5 / -9.7 | +41.5 / +11.7 |
+| xor2_cmos_1 | typ | A / B | +4.8 / +2.9 | +13.8 / +12.8 | 1.00 | as without | as without |
+| xor2_cmos_1 | slow | A / B | +3.7 / +1.3 | +11.8 / +10.7 | 1.00 | as without | as without |
+| xor2_cpl_1 | typ | A / B | -2.9 / -20.2 | +35.1 / +2.9 | 1.19 | +9.4 / -9.8 | +46.2 / +11.8 |
+| xor2_cpl_1 | slow | A / B | -4.1 / -22.5 | +33.7 / +2.8 | 1.23 | +11.0 / -9.8 | +47.0 / +13.8 |
 
-xor2_cmos_1 is 3 to 14 % slow in STA, the usual pessimism of a table model. xor2_cpl_1's B arcs are up to 20.9 % fast at slow, and no capacitance of a pass-fed pin can mend them, because signoff holds their tables within 5 % of an ideal-source run. The bench therefore writes lib/trpass_derate_CORNER.sdc with a late cell derate (`set_timing_derate -late -cell_delay`) for every cell past the bound, the least factor in steps of 0.01 that brings every arc of that cell within it in both arrangements. It confirms the factor with OpenSTA reading the file, and checks that only our cell's stage moved. The derate is per library cell, so it also slows the A arcs, which were already pessimistic (+41.5 % at slow). Blocks source the file of their corner. signoff's spec rows `xor2_cmos_1_context` and `xor2_cpl_1_context` run the bench on signoff's own extraction and hold the derated error at -10 % or above at typ and slow, and a stretch row prints the error without the derate. A block that does not source the file times the B arcs of xor2_cpl_1 optimistically (miss:context_without_derate on signoff/pending).
+xor2_cmos_1 is 1 to 14 % slow in STA, the usual pessimism of a table model. xor2_cpl_1's B arcs are up to 22.5 % fast at slow, and no capacitance of a pass-fed pin can mend them, because signoff holds their tables within 5 % of an ideal-source run. The bench therefore writes lib/trpass_derate_CORNER.sdc with a late cell derate (`set_timing_derate -late -cell_delay`) for every cell past the bound, the least factor in steps of 0.01 that brings every arc of that cell within it in both arrangements and at both loads. It confirms the factor with OpenSTA reading the file, and checks that only our cell's stage moved. The light load binds: with two inv_1 on each output alone the factors were 1.15 at typ and 1.19 at slow, and those left one load 12 % fast. The derate is per library cell, so it also slows the A arcs, which were already pessimistic (+47.0 % at slow). Blocks source the file of their corner. signoff's spec rows `xor2_cmos_1_context` and `xor2_cpl_1_context` run the bench on signoff's own extraction and hold the derated error at -10 % or above at typ and slow, and a stretch row prints the error without the derate.
+
+The derate holds for the nets the bench builds, and not beyond them. Three cases stay open on signoff/pending, each with its test in tests/test_context.py:
+
+- A block that does not source the derate file times the B arcs of xor2_cpl_1 up to 22.5 % fast (miss:context_without_derate).
+- Two xor2_cpl_1 on the same A, A_N, B and B_N drivers, which the fan-out limit of 2 allows, draw both inner nodes' charge from A's driver at once. With the committed derate STA is then 23.3 % fast at slow and 23.2 % at typ, and the least factor would be 1.64 and 1.60 (miss:derate_shared_drivers). A second cell on A and A_N with its B held gave -7.6 % at slow in the review of the bench, with the earlier factor of 1.19.
+- In one OpenSTA session with both corners each instance takes the first corner's library cell, so the slow file matches nothing (miss:derate_two_corner_session).
 
 ## Run time
 
