@@ -42,10 +42,10 @@ In a block every input is driven by `sg13g2_inv_1`, a complement rail comes from
 
 | input | corner | STA fastest (%) | STA slowest (%) | derate | STA fastest, derated (%) | STA slowest, derated (%) | within the bound |
 |---|---|---|---|---|---|---|---|
-| A | typ | +5.4 | +13.7 | 1.00 | +5.4 | +13.7 | yes |
-| A | slow | +4.2 | +11.8 | 1.00 | +4.2 | +11.8 | yes |
-| B | typ | +4.3 | +12.7 | 1.00 | +4.3 | +12.7 | yes |
-| B | slow | +2.7 | +10.6 | 1.00 | +2.7 | +10.6 | yes |
+| A | typ | +4.8 | +13.8 | 1.00 | +4.8 | +13.8 | yes |
+| A | slow | +3.7 | +11.8 | 1.00 | +3.7 | +11.8 | yes |
+| B | typ | +2.9 | +12.8 | 1.00 | +2.9 | +12.8 | yes |
+| B | slow | +1.3 | +10.7 | 1.00 | +1.3 | +10.7 | yes |
 
 ## Leakage
 

@@ -52,10 +52,10 @@ In a block every input is driven by `sg13g2_inv_1`, a complement rail comes from
 
 | input | corner | STA fastest (%) | STA slowest (%) | derate | STA fastest, derated (%) | STA slowest, derated (%) | within the bound |
 |---|---|---|---|---|---|---|---|
-| A A_N | typ | -2.8 | +31.2 | 1.15 | +7.8 | +40.4 | yes |
-| A A_N | slow | -4.1 | +29.9 | 1.19 | +9.5 | +41.5 | yes |
-| B B_N | typ | -18.5 | +2.2 | 1.15 | -9.7 | +9.7 | yes |
-| B B_N | slow | -20.9 | +1.9 | 1.19 | -9.7 | +11.7 | yes |
+| A A_N | typ | -2.9 | +35.1 | 1.19 | +9.4 | +46.2 | yes |
+| A A_N | slow | -4.1 | +33.7 | 1.23 | +11.0 | +47.0 | yes |
+| B B_N | typ | -20.2 | +2.9 | 1.19 | -9.8 | +11.8 | yes |
+| B B_N | slow | -22.5 | +2.8 | 1.23 | -9.8 | +13.8 | yes |
 
 ## Leakage
 
