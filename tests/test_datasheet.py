@@ -121,6 +121,12 @@ def test_figures_equal_the_liberty_values(project):
     assert "every rail pair (A and A_N, B and B_N) is complementary" in text
 
 
+def replace_once(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
 def test_context_figures_equal_the_report(project):
     assert rows(sheet(project, "xor2_dual_1"), "Timing in context") == [
         ["A A_N", "typ", "-3.0", "+40.1", "1.12", "-1.5", "+44.2", "yes"],
@@ -133,9 +139,7 @@ def test_context_figures_equal_the_report(project):
 
 
 def test_context_bound_just_inside_and_just_past(project):
-    context = project / "reports" / "context.md"
-    text = context.read_text()
-    context.write_text(text.replace("| 1.21 | -10.1 | 9.9 |", "| 1.21 | -10.0 | 9.9 |"))
+    replace_once(project / "reports" / "context.md", "| 1.21 | -10.1 | 9.9 |", "| 1.21 | -10.0 | 9.9 |")
     assert rows(sheet(project, "xor2_dual_1"), "Timing in context")[3][-1] == "yes"
 
 
@@ -147,10 +151,7 @@ def test_context_bound_just_inside_and_just_past(project):
     ("| xor2_dual_1 | slow | A |", "| xor2_dual_1 | slow | B |", "given twice"),
 ])
 def test_garbled_context_report_fails(project, old, new, message):
-    context = project / "reports" / "context.md"
-    text = context.read_text()
-    assert old in text
-    context.write_text(text.replace(old, new, 1))
+    replace_once(project / "reports" / "context.md", old, new)
     fails(project, message)
 
 
@@ -163,10 +164,7 @@ def test_garbled_context_report_fails(project, old, new, message):
     ("trpass_slow_1p08V_125C/", "trpass_typ_1p20V_25C/", "not trpass_slow_1p08V_125C"),
 ])
 def test_derate_differing_from_the_derate_file_fails(project, old, new, message):
-    path = project / "lib" / "trpass_derate_slow_1p08V_125C.sdc"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+    replace_once(project / "lib" / "trpass_derate_slow_1p08V_125C.sdc", old, new)
     fails(project, message)
 
 
