@@ -254,7 +254,7 @@ The agreement is partly a cancellation. The estimate leaves out the lag of N_X b
 
 ## In signoff
 
-signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells. With the limit by delay of 1 cell, run alone the same way, the spec check took 13 s and 41 s of CPU, 0.69 core-minutes. With the limit of 2 and the context rows of both cells beside it ("Characterisation", section Timing in context), run alone the same way at commit b45139c while a review shared the machine, the spec check took 39 s and 165 s of CPU, 2.8 core-minutes, and in `.ci/run` on a clean clone of that commit it took 55 s on 8 cores.
+signoff runs the bench on its own extracted netlist (`run.py signoff`, a `[[bench]]` of signoff/trpass.toml) at the slow corner and at the project's own sf corner (mos_sf, 1.08 V), each at 125 C and -40 C. Each run prints the least static margin over the eight writes, whether both writes of the fan-out search flip in both arrangements at the stated limit, and the worst of their times from the driver's input to Vm. The spec rows hold these above 0 V, at 1 and within 2.507 ns. The transient window there ends at twice the bound, so a write later than 5 ns reads as no flip, which fails the row as a late write would. In `.ci/run` on a clean clone of commit 8fcf7fc, the spec check took 49 s on 8 cores, and on the 12-site layout (commit 7151765) 35 s. Run again alone with `/usr/bin/time`, it took 48 s and 179 s of CPU, 3.0 core-minutes: four runs of about 45 s, nearly all of it in the four fan-out transients at the stated limit. That is more than a sixth of the design's 10 core-minutes for the spec rows of six ratioed cells. With the limit by delay of 1 cell, run alone the same way, the spec check took 13 s and 41 s of CPU, 0.69 core-minutes. With the limit of 2 and the context rows of both cells beside it ("Characterisation", section Timing in context), run alone the same way at commit b45139c while a review shared the machine, the spec check took 39 s and 165 s of CPU, 2.8 core-minutes, and in `.ci/run` on a clean clone of that commit it took 55 s on 8 cores. Once the context bench also ran every arc with one inv_1 on each output, `.ci/run` on a clean clone of commit 1837b05 gave the spec check 92 s.
 
 ## Commands and run folders
 
