@@ -132,7 +132,7 @@ def test_read_measures_of_a_good_log():
 
 
 @pytest.mark.parametrize("old,new,message", [
-    ("1.43749e-10", "1.43.749e-10", "not a number"),
+    ("1.43749e-10", "1.43.749e-10", "a garbled figure"),
     ("1.43749e-10", "abc", "not a number: 'abc'"),
     ("1.43749e-10", "nan", "t_a is nan"),
     ("t_a                 =  1.43749e-10\n", "", "t_a did not measure"),

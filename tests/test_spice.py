@@ -104,7 +104,7 @@ def test_unreadable_value_is_missing(line):
 @pytest.mark.parametrize("value", ["1.17116e-09.3", "1.17116e"])
 def test_garbled_value_fails(value):
     text = (CASES / "write_ok.txt").read_text().replace("1.17116e-09", value)
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SpiceError, match="a garbled figure: tflip"):
         spice.parse_log(text)
 
 
@@ -238,3 +238,11 @@ def test_run_deck_fails_on_error_in_log(monkeypatch, tmp_path, fake_ngspice):
     monkeypatch.setenv("EXTRA_LINE", "Error: unknown subckt: x1 a b nosub")
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
         spice.run_deck(tmp_path / "vm", "vm.sp", deck_files())
+
+
+def test_kit_subcircuit():
+    lines = spice.kit_subckt("sg13g2_inv_1")
+    assert lines[0].split()[:2] == [".subckt", "sg13g2_inv_1"]
+    assert lines[-1].lower().startswith(".ends")
+    with pytest.raises(spice.SpiceError, match="no subcircuit nokit_inv_1"):
+        spice.kit_subckt("nokit_inv_1")

@@ -421,7 +421,7 @@ def test_missing_ramp_measure_fails(name):
 
 def test_garbled_measure_fails():
     text = (DECKS / "charge_failed_measure.txt").read_text()
-    with pytest.raises(ValueError):
+    with pytest.raises(spice.SpiceError, match="garbled"):
         spice.parse_log(text.replace("2.95570e-14", "2.95.570e-14"))
     values = spice.parse_log(text.replace("2.95570e-14", "nan"))
     with pytest.raises(MissingMeasure, match="q_copy"):

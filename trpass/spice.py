@@ -36,6 +36,16 @@ def stdcell_spice():
     return kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 
+def kit_subckt(name):
+    """The lines of one subcircuit of the kit's standard-cell netlist, .subckt to .ends."""
+    path = stdcell_spice()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", path.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SpiceError(f"{path}: no subcircuit {name}")
+    return match.group(0).splitlines()
+
+
 def corner_lines(corner):
     section, vdd, temp = CORNERS[corner]
     return [f".lib cornerMOSlv.lib {section}", f".temp {temp}", f".param vdd={vdd}"]
@@ -91,14 +101,17 @@ def run_deck(folder, deck, files, fresh=False):
 def parse_log(text):
     """Every 'name = number' line of an ngspice log, names in lower case.
 
-    A measure that failed prints no number and is left out. Any error line other
-    than a failed measure raises.
+    A measure that failed prints no number and is left out. A garbled figure and any
+    error line other than a failed measure raise.
     """
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([\w().#]+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"a garbled figure: {line.strip()}") from None
     if re.search(r"^\s*Error|fatal|aborted", text, re.MULTILINE | re.IGNORECASE):
         errors = [line for line in text.splitlines()
                   if re.search(r"rror|fatal|aborted", line, re.IGNORECASE)

@@ -181,11 +181,10 @@ def subckt_ports(lines, name):
 
 
 def driver_subckt():
-    text = spice.stdcell_spice().read_text()
-    match = re.search(rf"^\.subckt {DRIVER} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise ContextError(f"{spice.stdcell_spice()}: no subcircuit {DRIVER}")
-    return match.group(0).splitlines()
+    try:
+        return spice.kit_subckt(DRIVER)
+    except spice.SpiceError as problem:
+        raise ContextError(str(problem)) from None
 
 
 def cell_subckt(netlist, cell):
@@ -403,8 +402,8 @@ def read_log(text, case, probes, vdd, where=""):
         raise ContextError(f"{where}: {failed[0]}")
     try:
         values = spice.parse_log(text)
-    except ValueError as problem:
-        raise ContextError(f"{where}: a garbled figure in the log ({problem})") from None
+    except spice.SpiceError as problem:
+        raise ContextError(f"{where}: {problem}") from None
 
     def value(name):
         if name not in values:

@@ -242,8 +242,6 @@ def read_measures(text, names, where):
         spice.parse_log(text)
     except spice.SpiceError as error:
         raise BenchError(f"{where}: {error}") from None
-    except ValueError:
-        raise BenchError(f"{where}: a printed figure is not a number") from None
     if END not in text:
         raise BenchError(f"{where}: the log stops before its end")
     found = {}

@@ -185,11 +185,11 @@ def inverter_subckt(network, node):
 
 def driver_subckt():
     """The kit's sg13g2_inv_1 with a gate offset source on each device."""
-    text = spice.stdcell_spice().read_text()
-    match = re.search(r"^\.subckt sg13g2_inv_1 Y A VDD VSS\n(.*?)^\.ends", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    kit = spice.kit_subckt("sg13g2_inv_1")
+    if kit[0].split() != [".subckt", "sg13g2_inv_1", "Y", "A", "VDD", "VSS"]:
+        raise spice.SpiceError(f"{spice.stdcell_spice()}: sg13g2_inv_1 has the ports {kit[0]}")
     lines = [".subckt sg13g2_inv_1_off Y A VDD VSS dn=0 dp=0", "VN an A dc {dn}", "VP ap A dc {dp}"]
-    for line in match.group(1).splitlines():
+    for line in kit[1:-1]:
         fields = line.split()
         if fields and fields[0].upper().startswith("XN"):
             fields[2] = "an"
