@@ -59,7 +59,7 @@ First review
      - Energy left out the charge that a pass-fed input draws through its driver, and a Liberty rise energy came out negative.
      - high
      - The study counts the supplies of the cell, its complement inverters and its input drivers. Liberty takes off only the load energy that the cell's own supplies delivered, and a negative entry is an error.
-     - ``test_energy_of_a_known_capacitor_against_cv2``, ``test_energy_leaves_out_the_load`` and ``test_a_negative_energy_entry_is_an_error``. Liberty's part is closed. The study's count of the drivers' supplies is open until Comparison.
+     - ``test_energy_of_a_known_capacitor_against_cv2``, ``test_energy_leaves_out_the_load`` and ``test_a_negative_cycle_is_an_error``. Liberty's part is closed. The study's count of the drivers' supplies is open until Comparison.
    * - 10
      - Building the BDD of f and of its complement as two graphs gives 20 and 16 devices, not the paper's 12 and 10.
      - medium
@@ -149,7 +149,7 @@ The second review worked five cases from the plan and the specification without 
      - Liberty would count a latch's fight energy twice on a falling pass-fed pin, once in the output arc, whose energy comes from the supplies, and again in the pin's slew-dependent ``internal_power``.
      - medium
      - A pass-fed pin's ``internal_power`` holds only the energy that its driver delivers, the energy from the cell's own supply stays in the output arc, and the sum is checked against one full transition. This replaces the split of review row 13.
-     - ``test_pass_fed_energy_against_one_full_transition`` on xor2_cpl_1's schematic at typ, against a second simulation of A rising and falling again. At 39 fF on each output the sum of the Liberty entries is within 10 %. At 1 fF it lay 18 % above, because the pin's fall capacitance (charge over swing) holds the charge that the restorer took from the cell's own supply, and STA counts that again as the net's switching energy. Since the fall capacitance of a pass-fed pin is its charge over 1.30 (row 21) it lies 9.8 % above, within the test's 10 %, and miss:energy_light_load is dropped. Closed for xor2_cpl_1, open for fa_srpl_1.
+     - ``test_pass_fed_energy_against_one_full_cycle`` on xor2_cpl_1's schematic at typ, against a second simulation of A rising and falling again with B low and of B with A high, within 5 %, and ``test_a_power_analysis_of_one_cycle_resimulates`` on both extracted cells at typ and slow. Closed for xor2_cpl_1, open for fa_srpl_1.
 
 Review of the write-margin bench
 --------------------------------
@@ -199,7 +199,7 @@ A later review ran the write-margin bench of xor2_cpl_1 on copies of the first r
 Review of the characteriser
 ---------------------------
 
-A reviewer read the characteriser against the Characterisation section and the issue, ran it on cells of its own (a majority gate, a NAND gate and a buffer with an unused input), and wrote each fault as a failing case in tests/test_char_review.py. Every row below was mended except C2, whose cases stay as expected failures.
+A reviewer read the characteriser against the Characterisation section and the issue, ran it on cells of its own (a majority gate, a NAND gate and a buffer with an unused input), and wrote each fault as a failing case in tests/test_char_review.py. Every row below was mended.
 
 .. list-table::
    :header-rows: 1
@@ -218,8 +218,8 @@ A reviewer read the characteriser against the Characterisation section and the i
    * - C2
      - Each output entry is the mean of what VDD gives and VSS takes back, so charge that an input drives into VSS lands on one edge and comes off the other (50 fF inside and 20 fF on the input of a buffer: +14.9 fJ on the rise and +58.1 fJ on the fall, against +0.5 fJ and +72.5 fJ from VDD alone).
      - medium
-     - None. From VDD alone a falling entry of xor2_cmos_1 came out negative, which the design makes an error, and the sum of rise and fall, which signoff compares, is the same either way.
-     - ``test_falling_output_energy_is_what_vdd_gives``, ``test_rising_output_energy_is_vdd_less_the_load`` and ``test_input_charge_stays_out_of_output_energy``, expected failures, and miss:energy_per_edge on signoff/pending. Open.
+     - Each edge keeps what VDD and the held inputs gave in it. An edge that comes out negative (VDD taking back gate charge) is written as 0 and the rest of the cycle goes on the other edge ("Characterisation", section Figures).
+     - ``test_falling_output_energy_is_what_vdd_gives``, ``test_rising_output_energy_is_vdd_less_the_load``, ``test_input_charge_stays_out_of_output_energy`` and ``test_a_negative_edge_goes_to_the_other_edge_in_either_order``. Closed.
    * - C3
      - A run folder was read again after the kit's model file changed, because the cache compared only the deck, the netlist and the .spiceinit text.
      - medium
@@ -250,6 +250,56 @@ A reviewer read the characteriser against the Characterisation section and the i
      - low
      - Loads are rounded to 1 aF.
      - ``test_the_search_finds_a_steep_output``. Closed. The probe window stays 100 ns, and an output slower than that at 300 fF fails its measure.
+   * - C9
+     - xor2_cpl_1's output energy, the mean of VDD and VSS without the held input's source, was 53 % low over a B cycle.
+     - high
+     - Outputs hold the rest of a cycle's supply energy.
+     - ``test_output_energy.py``. Closed.
+
+Review of the energy bookkeeping
+--------------------------------
+
+Before the output energy was made the rest of a cycle's supply energy ("Characterisation", section Figures), a reviewer given the requirements and a description of the change, who also read its uncommitted code, ran 80 cycle decks on both extracted cells, OpenSTA's ``report_power`` on xor2_cpl_1 driven by ``sg13g2_buf_1``, and a NAND gate characterised with the change. A cycle matched the sum of its two single-edge runs within 1.33 %, and no edge came out negative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - OpenSTA 3.1.0 reads xor2_cpl_1's A cycles 7.7 % to 12.0 % high at typ and slow, because it counts a net at the larger of its rise and fall capacitance and weights the ``when`` groups by the function.
+     - high
+     - None. No Liberty meets both OpenSTA's rule and each edge's own capacitance while a pass-fed pin's rise and fall capacitance differ. We keep to each edge's own.
+     - ``test_an_opensta_sum_of_an_a_cycle_resimulates`` (the rule by arithmetic, +9.1 %), an expected failure, and miss:energy_sta_larger_capacitance. Open.
+   * - E2
+     - A cycle in which no output switches has no output entry to take the pins' misfit, so a NAND gate's A cycle with B low reads 38.5 % high.
+     - medium
+     - None. The misfit (-2.2 fJ) is larger than what VDD gives, so no entry that is not negative could hold it.
+     - ``test_a_quiet_cycle_of_a_nand_gate_resimulates``, an expected failure, and miss:energy_quiet_cycle. Open.
+   * - E3
+     - An entry took the larger rise and the larger fall over every side state of its ``when``, which for two states in one group counts a rise from one cycle and a fall from another (+7.1 % on a cycle).
+     - medium
+     - Every side state has an ``internal_power`` group of its own.
+     - ``test_each_side_state_has_its_own_power_group``. Closed.
+   * - E4
+     - At the fastest slew and the heaviest load, xor2_cmos_1's output entries at slow lie 0.67 fJ (7 %) above a cycle deck, which the cycle's total hides behind the loads' energy.
+     - low
+     - None. A finer time step in the runs would move the delay and slew tables.
+     - ``test_output_entries_of_one_cycle_resimulate``, with those four cases as expected failures, and miss:energy_heavy_load_step. Open.
+   * - E5
+     - Sharing each cycle's misfit evenly between its edges left a sequence that mixes side states 1.28 % high, against 0.09 % with each pin's misfit on the edge on which it rises.
+     - low
+     - Each pin's misfit goes on the edge on which it rises.
+     - ``test_the_pins_misfit_goes_on_the_edge_on_which_it_rises`` and ``test_the_complements_misfit_goes_on_the_other_edge``. Closed.
+   * - E6
+     - The change understated the misfit of xor2_cpl_1's A cycle, which is -4.7 fJ with B high as well as -3.4 fJ with B low.
+     - low
+     - The note gives both.
+     - "Characterisation", section Figures. Closed.
 
 Review of the Liberty in a block's arrangement
 ----------------------------------------------

@@ -7,6 +7,7 @@ from char_project import text
 from trpass.char import timing
 from trpass.char.flow import netlist_ports
 from trpass.char.runner import corner as find_corner
+from trpass.netlist import evaluate_function
 from trpass.spice import run_deck
 
 FIRST = 1e-9                       # s before the true pin rises
@@ -82,16 +83,29 @@ class Stated:
         return self.outputs + self.pins + self.loads
 
 
+def output_load(library_cell, cell, column):
+    """pF at a column of the outputs' load index, which ends at their max_capacitance."""
+    loads = {float(np.array(group.get_group("rise_power").get_array("index_2"), float)[0, column])
+             for output in cell.outputs
+             for group in library_cell.get_group("pin", output).get_groups("internal_power")}
+    if len(loads) != 1:
+        raise AssertionError(f"the outputs of {cell.name} have {len(loads)} loads at column {column}")
+    return loads.pop()
+
+
 def stated(library_cell, cell, vdd, pin, side, row, column):
     pair = dict(cell.rail_pairs)
     switching = [pin] + ([pair[pin]] if pair[pin] else [])
-    outputs = 0.0
+    low, high = (cell.pin_levels({**dict(side), pin: level}) for level in (0, 1))
+    outputs, switching_outputs = 0.0, 0
     for output in cell.outputs:
         groups = [group for group in library_cell.get_group("pin", output).get_groups("internal_power")
                   if text(group["related_pin"]) == pin and text(group["when"] or "") == side_text(side)]
-        if len(groups) != 1:
+        switches = evaluate_function(cell.function[output], low) != evaluate_function(cell.function[output], high)
+        if len(groups) != int(switches):
             raise AssertionError(f"{len(groups)} internal_power groups of {output} from {pin} when {side_text(side)}")
-        for kind in ("rise_power", "fall_power"):
+        switching_outputs += switches
+        for kind in ("rise_power", "fall_power") if switches else ():
             outputs += np.array(groups[0].get_group(kind).get_array("values"), float)[row, column]
     pins = 0.0
     for name in switching:
@@ -99,7 +113,7 @@ def stated(library_cell, cell, vdd, pin, side, row, column):
         pins += (float(group["rise_capacitance"]) + float(group["fall_capacitance"])) * vdd ** 2 / 2
         for power in group.get_groups("internal_power"):
             pins += np.array(power.get_group("rise_power").get_array("values"), float)[0, row]
-    loads = len(cell.outputs) * timing.LOADS[column] * vdd ** 2
+    loads = switching_outputs * output_load(library_cell, cell, column) * vdd ** 2
     return Stated(outputs * 1e-12, pins * 1e-12, loads * 1e-12)
 
 

@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from char_project import CASES, project, read_cell, text
+from cycle_energy import cycle, output_load, stated
 from trpass import cells
 from trpass.char import capacitance, flow, power, timing
 from trpass.char.runner import CharError, Setup, corner, parse
@@ -241,19 +242,88 @@ def one_point_run():
 
 def figures(energy_fj, charge_fc=2.0):
     vdd = 1.2
-    figures = {"t_x": 0.2e-9, "l_x": 0.18e-9, "u_x": 0.22e-9, "v_x": 0.0, "i_vdd": 0.0, "i_vss": 0.0,
-               "q_vdd": -energy_fj * 1e-15 / vdd, "q_vss": energy_fj * 1e-15 / vdd,
+    figures = {"t_x": 0.2e-9, "l_x": 0.18e-9, "u_x": 0.22e-9, "v_x": 0.0, "i_vdd": 0.0,
+               "q_vdd": -energy_fj * 1e-15 / vdd,
                "q_a": -charge_fc * 1e-15, "i_a": 0.0}
     return {f"p0.{key}": value for key, value in figures.items()}
 
 
-def test_a_negative_energy_entry_is_an_error():
+def test_a_falling_output_takes_what_vdd_gives():
     cell, run, point = one_point_run()
     found = timing.measured(cell, run, corner("typ"), [point], figures(1.0), "case")
-    # the falling output's half of its 1 fF load at 1.2 V is 0.72 fJ
-    assert found[0].energy == pytest.approx(1.0e-15 - 0.72e-15, rel=1e-9, abs=0)
-    with pytest.raises(CharError, match="negative"):
-        timing.measured(cell, run, corner("typ"), [point], figures(0.5), "case")
+    assert found[0].energy == pytest.approx(1.0e-15, rel=1e-9, abs=0)
+
+
+def cycle_case(rise_fj, fall_fj, charge_fc=2.4, fall_capacitance_ff=2.0):
+    """An inverter's cycle at one point: A at 2 fF both ways, A taking charge_fc on its rise, at 1.2 V."""
+    cell = cells.Cell("inv_case_1", "static CMOS", ["A"], ["X"], {"X": "!A"})
+    rise, fall = sorted(timing.runs(cell), key=lambda item: -item.edge)
+    results = {rise: [timing.Measured({}, {}, {"A": charge_fc * 1e-15}, rise_fj * 1e-15)],
+               fall: [timing.Measured({}, {}, {"A": -charge_fc * 1e-15}, fall_fj * 1e-15)]}
+    shares = power.output_energy(cell, results, 1.2, {"A": (2e-15, fall_capacitance_ff * 1e-15)}, {}, (0.0186,))
+    return [share * 1e15 for share in (shares[rise][0], shares[fall][0])]
+
+
+def test_each_edge_keeps_what_it_drew():
+    assert cycle_case(1.0, 3.0) == pytest.approx([1.0, 3.0], abs=1e-9)
+
+
+def test_the_pins_misfit_goes_on_the_edge_on_which_it_rises():
+    # a pin taking 1 fC less than its capacitance's, or with a fall capacitance 1 fF above it
+    assert cycle_case(2.0, 3.0, charge_fc=1.4) == pytest.approx([0.8, 3.0], abs=1e-9)
+    assert cycle_case(2.0, 3.0, fall_capacitance_ff=3.0) == pytest.approx([1.28, 3.0], abs=1e-9)
+    assert cycle_case(1.0, 3.0, charge_fc=1.4) == pytest.approx([0.0, 2.8], abs=1e-9)
+
+
+def test_the_complements_misfit_goes_on_the_other_edge():
+    cell = cells.Cell("buf_dual_1", "CPL", ["A", "A_N"], ["X"], {"X": "A"})
+    rise, fall = sorted(timing.runs(cell), key=lambda item: -item.edge)
+    results = {rise: [timing.Measured({}, {}, {"A": 2.4e-15, "A_N": -2.4e-15}, 2e-15)],
+               fall: [timing.Measured({}, {}, {"A": -2.4e-15, "A_N": 1.4e-15}, 3e-15)]}
+    shares = power.output_energy(cell, results, 1.2, {"A": (2e-15, 2e-15), "A_N": (2e-15, 2e-15)}, {}, (0.0186,))
+    assert [shares[rise][0], shares[fall][0]] == pytest.approx([2.0e-15, 1.8e-15], abs=1e-24)
+
+
+def test_a_negative_edge_goes_to_the_other_edge_in_either_order():
+    assert cycle_case(-0.5, 3.0) == pytest.approx([0.0, 2.5], abs=1e-9)
+    assert cycle_case(3.0, -0.5) == pytest.approx([2.5, 0.0], abs=1e-9)
+    assert cycle_case(-0.5, 0.5001) == pytest.approx([0.0, 0.0001], abs=1e-9)
+
+
+def test_a_negative_cycle_is_an_error():
+    for rise, fall in ((-0.5, 0.4999), (0.4999, -0.5)):
+        with pytest.raises(CharError, match="negative"):
+            cycle_case(rise, fall)
+
+
+def test_each_side_state_has_its_own_power_group():
+    # A majority gate's A arcs cover two side states each. Taking the larger rise and the larger
+    # fall over both would count 20 fJ for a cycle that draws 11 fJ in either state.
+    cell = cells.Cell("maj_case_1", "static CMOS", ["A", "B", "C"], ["X"], {"X": "A&B | A&C | B&C"})
+    job = SimpleNamespace(cell=cell, runs=timing.runs(cell), pass_fed=set(), sources={})
+    drawn = {((("B", 0), ("C", 1)), 1): 1.0, ((("B", 0), ("C", 1)), 0): 10.0,
+             ((("B", 1), ("C", 0)), 1): 10.0, ((("B", 1), ("C", 0)), 0): 1.0}
+    results = {}
+    for run in job.runs:
+        charge = {pin: 0.0 for pin in cell.inputs}
+        charge.update({pin: 2.4e-15 if level else -2.4e-15 for pin, level in run.moving})
+        energy = drawn.get((run.side, run.edge), 5.0) * 1e-15 if run.pin == "A" else 5e-15
+        results[run] = [timing.Measured({"X": 1e-10}, {"X": 5e-11}, charge, energy)] * 49
+    found = flow.model(job, corner("typ"), {("X", None): (0.3, 1.0)}, results,
+                       [({"A": 0, "B": 0, "C": 0}, 1e-9)], 1.0)
+    groups = {entry["when"]: entry for entry in found["outputs"]["X"]["power"] if entry["related"] == "A"}
+    assert set(groups) == {"!B&C", "B&!C"}
+    for entry in groups.values():
+        total = np.array(entry["rise_power"]) + np.array(entry["fall_power"])
+        assert total == pytest.approx(np.full((7, 7), 0.011), rel=1e-9)
+
+
+def test_a_cycle_without_its_run_back_is_an_error():
+    cell = cells.Cell("inv_case_1", "static CMOS", ["A"], ["X"], {"X": "!A"})
+    rise = next(item for item in timing.runs(cell) if item.edge == 1)
+    with pytest.raises(CharError, match="runs back"):
+        power.output_energy(cell, {rise: [timing.Measured({}, {}, {"A": 2.4e-15}, 1e-15)]}, 1.2,
+                            {"A": (2e-15, 2e-15)}, {}, (0.0186,))
 
 
 def test_a_pin_that_gives_charge_back_on_its_rise_is_an_error():
@@ -387,55 +457,17 @@ def pass_cell(tmp_path_factory):
     return root, path
 
 
-@pytest.mark.parametrize("row, column", [(3, 2), (3, 0)])
-def test_pass_fed_energy_against_one_full_transition(pass_cell, tmp_path, row, column):
-    # A rises and falls again with B low; the truth is what the cell's rails and the two drivers'
-    # supplies deliver, a driver's supply giving V Q on the rise of its pin and nothing on the fall.
+@pytest.mark.parametrize("pin, side, row, column", [("A", (("B", 0),), 3, 2), ("A", (("B", 0),), 3, 0),
+                                                    ("B", (("A", 1),), 1, 0), ("B", (("A", 1),), 3, 2)])
+def test_pass_fed_energy_against_one_full_cycle(pass_cell, tmp_path, pin, side, row, column):
+    # what VDD, the held inputs and the pair's drivers deliver over the cycle against the Liberty's sum
     root, path = pass_cell
-    vdd = 1.2
-    cell = read_cell(path, "xor2_cpl_1")
-    slew, load = timing.SLEWS[row], timing.LOADS[column]
-
-    stated = 0.0
-    for output in ("X", "X_N"):
-        group, = [group for group in cell.get_group("pin", output).get_groups("internal_power")
-                  if text(group["related_pin"]) == "A" and text(group["when"]) == "!B"]
-        stated += values(group, "rise_power")[row, column] + values(group, "fall_power")[row, column]
-    for pin in ("A", "A_N"):
-        group = cell.get_group("pin", pin)
-        stated += np.array(group.get_groups("internal_power")[0].get_group("rise_power").get_array("values"))[0, row]
-        stated += (float(group["rise_capacitance"]) + float(group["fall_capacitance"])) * vdd ** 2 / 2
-    stated += 4 * load * vdd ** 2 / 2
-    stated *= 1e-12
-
-    ramp = slew / 0.6 * 1e-9
-    up, down = 1e-9, 11e-9
-    stop = 21e-9
-
-    def pwl(first, second):
-        return (f"pwl(0 {first} {up:.6g} {first} {up + ramp:.6g} {second} {down:.6g} {second} "
-                f"{down + ramp:.6g} {first})")
-
-    deck = [
-        "* xor2_cpl_1 one full transition of A, second simulation",
-        ".lib cornerMOSlv.lib mos_tt", ".temp 25",
-        f".include {root / 'build' / 'extracted' / 'xor2_cpl_1.spice'}",
-        "vdd vdd 0 1.2", "vss vss 0 0", f"va a 0 {pwl(0, 1.2)}", f"van a_n 0 {pwl(1.2, 0)}",
-        "vb b 0 0", "vbn b_n 0 1.2", f"cx x 0 {load * 1e-12:.6g}", f"cxn x_n 0 {load * 1e-12:.6g}",
-        "x1 a a_n b b_n x x_n vdd vss xor2_cpl_1",
-        ".control", "set num_threads=1", f"tran 1p {stop:.6g}",
-        f"meas tran qdd integ i(vdd) from=0 to={stop:.6g}",
-        f"meas tran qss integ i(vss) from=0 to={stop:.6g}",
-        f"meas tran idd find i(vdd) at={stop * 0.999:.6g}",
-        f"meas tran iss find i(vss) at={stop * 0.999:.6g}",
-        f"meas tran qa integ i(va) from=0 to={down:.6g}",
-        f"meas tran qan integ i(van) from={down:.6g} to={stop:.6g}",
-        "quit", ".endc", ".end",
-    ]
-    found = run_deck(tmp_path, "deck.sp", {"deck.sp": deck})
-    rails = (-(found["qdd"] - found["idd"] * stop) + (found["qss"] - found["iss"] * stop)) * vdd / 2
-    drivers = -vdd * (found["qa"] + found["qan"])
-    assert stated == pytest.approx(rails + drivers, rel=0.1, abs=0)
+    cell = cells.load("xor2_cpl_1", root)
+    library = read_cell(path, cell.name)
+    supplies = cycle(cell, root / "build" / "extracted" / "xor2_cpl_1.spice", "typ", pin, side,
+                     timing.SLEWS[row], output_load(library, cell, column), tmp_path / "cycle")
+    entries = stated(library, cell, corner("typ").vdd, pin, side, row, column)
+    assert entries.total == pytest.approx(supplies.vdd + supplies.held + supplies.drivers, rel=0.05, abs=0)
 
 
 class Moves:

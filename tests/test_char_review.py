@@ -8,6 +8,7 @@ import pytest
 from click.testing import CliRunner
 
 from char_project import CASES, project, read_cell, text
+from cycle_energy import cycle, stated
 from trpass import cells
 from trpass.char import flow, timing
 from trpass.char.runner import CharError, Setup, corner, parse, run
@@ -31,40 +32,40 @@ def one_point(function, inputs, pin, edge, side=()):
     return cell, found[0], timing.Point(0.0186, (("X", 0.001),), 1.0)
 
 
-def figures(cell, run_, vdd_fj, vss_fj):
-    """A run's printed figures: VDD gives vdd_fj, VSS takes vss_fj, no standing current."""
+def figures(cell, run_, vdd_fj):
+    """A run's printed figures: VDD gives vdd_fj, a held input nothing, no standing current."""
     level = evaluate_function(cell.function["X"], dict(run_.after))
     found = {"t_x": 0.2e-9, "l_x": 0.18e-9, "u_x": 0.22e-9, "v_x": VDD * level,
-             "i_vdd": 0.0, "i_vss": 0.0, "q_vdd": -vdd_fj * 1e-15 / VDD, "q_vss": vss_fj * 1e-15 / VDD}
-    for pin, new in run_.moving:
-        found[f"q_{pin.lower()}"] = (-2e-15 if new else 2e-15)
+             "i_vdd": 0.0, "q_vdd": -vdd_fj * 1e-15 / VDD}
+    moving = dict(run_.moving)
+    for pin in cell.inputs:
+        found[f"q_{pin.lower()}"] = (-2e-15 if moving[pin] else 2e-15) if pin in moving else 0.0
         found[f"i_{pin.lower()}"] = 0.0
     return {f"p0.{key}": value for key, value in found.items()}
 
 
 # ENERGY
 
-# Taken from VDD alone, an edge's entry is what VDD gives, less the load's C V2 where VDD charges it.
-# The characteriser takes the mean of what VDD gives and VSS takes back instead, less half the load's
-# C V2 on either edge, because from VDD alone the gate charge that a rising input drives into VDD
-# made falling entries negative (xor2_cmos_1 at typ) where a negative entry is an error. Both give the
-# same rise plus fall, which signoff compares; the split between the edges differs.
-PER_EDGE = ("the entries take the mean of VDD and VSS, so charge that an input drives out through VSS "
-            "lands on one edge and comes off the other; rise plus fall is unchanged")
-
-
-@pytest.mark.xfail(strict=True, reason=PER_EDGE)
+# An edge's entry is what VDD gives in it, less the load's C V2 where VDD charges it.
 def test_falling_output_energy_is_what_vdd_gives():
     cell, run_, point = one_point("!A", ["A"], "A", 1)
-    found = timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, 0.5, 3.0), "case")
+    found = timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, 0.5), "case")
     assert found[0].energy == pytest.approx(0.5e-15, rel=1e-6, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason=PER_EDGE)
 def test_rising_output_energy_is_vdd_less_the_load():
     cell, run_, point = one_point("!A", ["A"], "A", 0)
-    found = timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, 2.44, 0.2), "case")
+    found = timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, 2.44), "case")
     assert found[0].energy == pytest.approx(2.44e-15 - 1e-15 * VDD ** 2, rel=1e-6, abs=0)
+
+
+def test_a_held_high_input_counts_and_a_held_low_one_does_not():
+    # B gives 3 fC in either state; held low its source delivers no energy, and X rises into 1 fF
+    for level, expected in ((1, 0.5 + 3.0 * VDD), (0, 0.5 - 1.0 * VDD ** 2)):
+        cell, run_, point = one_point("A^B", ["A", "B"], "A", 1, (("B", level),))
+        values = dict(figures(cell, run_, 0.5), **{"p0.q_b": -3e-15})
+        found = timing.measured(cell, run_, corner("typ"), [point], values, "case")
+        assert found[0].energy == pytest.approx(expected * 1e-15, rel=1e-6, abs=0)
 
 
 @pytest.fixture(scope="module")
@@ -74,9 +75,8 @@ def buffers(tmp_path_factory):
     return root, path
 
 
-@pytest.mark.xfail(strict=True, reason=PER_EDGE)
 def test_input_charge_stays_out_of_output_energy(buffers):
-    # bufc_case_1 adds 20 fF on A, which no supply charges, and 50 fF on n1, which VDD charges as X falls.
+    # bufc_case_1 adds 20 fF on A, which only A's driver charges, and 50 fF on n1, which VDD charges as X falls.
     _, path = buffers
     entries = {}
     for name in ("buf_case_1", "bufc_case_1"):
@@ -95,7 +95,7 @@ def test_a_run_that_switches_no_output_makes_no_table_entry():
     # A rising with B low leaves a NAND output high; VDD takes back the gate charge, and no table uses it.
     cell, run_, point = one_point("!(A&B)", ["A", "B"], "A", 1, (("B", 0),))
     assert run_.switching == ()
-    timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, -2.3, 0.5), "case")
+    timing.measured(cell, run_, corner("typ"), [point], figures(cell, run_, -2.3), "case")
 
 
 NAND = {
@@ -114,18 +114,40 @@ NAND = {
 }
 
 
-def test_a_nand_gate_can_be_characterised(tmp_path):
-    # Every two-input gate other than an XOR has side states in which its output stays.
+@pytest.fixture(scope="module")
+def nand(tmp_path_factory):
+    root = tmp_path_factory.mktemp("nand")
     name = "nand_case_1"
-    (tmp_path / "cells" / name).mkdir(parents=True)
+    (root / "cells" / name).mkdir(parents=True)
     for suffix in ("toml", "cdl"):
-        (tmp_path / "cells" / name / f"{name}.{suffix}").write_text(NAND[suffix])
+        (root / "cells" / name / f"{name}.{suffix}").write_text(NAND[suffix])
     for folder, suffix in (("extracted", "spice"), ("lef", "lef")):
-        (tmp_path / "build" / folder).mkdir(parents=True)
-        (tmp_path / "build" / folder / f"{name}.{suffix}").write_text(NAND[suffix])
-    path, = flow.characterise([name], ["typ"], tmp_path, jobs=JOBS, say=lambda line: None)
-    arcs = read_cell(path, name).get_group("pin", "X").get_groups("timing")
+        (root / "build" / folder).mkdir(parents=True)
+        (root / "build" / folder / f"{name}.{suffix}").write_text(NAND[suffix])
+    path, = flow.characterise([name], ["typ"], root, jobs=JOBS, say=lambda line: None)
+    return root, path
+
+
+def test_a_nand_gate_can_be_characterised(nand):
+    # Every two-input gate other than an XOR has side states in which its output stays.
+    _, path = nand
+    arcs = read_cell(path, "nand_case_1").get_group("pin", "X").get_groups("timing")
     assert {(text(arc["related_pin"]), text(arc["when"])) for arc in arcs} == {("A", "B"), ("B", "A")}
+
+
+QUIET_CYCLE = ("a cycle in which no output switches has no output entry to hold the pins' misfit, and A's "
+               "capacitance is its charge with B high, the larger, so the sum over an A cycle with B low reads high")
+
+
+@pytest.mark.xfail(strict=True, reason=QUIET_CYCLE)
+def test_a_quiet_cycle_of_a_nand_gate_resimulates(nand, tmp_path):
+    root, path = nand
+    cell = cells.load("nand_case_1", root)
+    side, row, column = (("B", 0),), 1, 0
+    supplies = cycle(cell, root / "build" / "extracted" / "nand_case_1.spice", "typ", "A", side,
+                     timing.SLEWS[row], timing.LOADS[column], tmp_path)
+    entries = stated(read_cell(path, cell.name), cell, VDD, "A", side, row, column)
+    assert entries.total == pytest.approx(supplies.vdd + supplies.held + supplies.drivers, rel=0.05, abs=0)
 
 
 # LOGS AND CACHE

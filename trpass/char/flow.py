@@ -180,6 +180,7 @@ def model(job, corner, limits, results, leaks, area):
     pass_fed = job.pass_fed
     caps = capacitance.capacitances(cell, results, vdd, pass_fed)
     energies = power.pin_energy(cell, results, vdd, pass_fed, slews) if pass_fed else {}
+    shares = power.output_energy(cell, results, vdd, caps, energies, slews)
     pins = {}
     for pin in cell.inputs:
         entry = {"rise_capacitance": caps[pin][0] * 1e12, "fall_capacitance": caps[pin][1] * 1e12}
@@ -206,7 +207,6 @@ def model(job, corner, limits, results, leaks, area):
             every = {run_.side for run_ in job.runs if related in dict(run_.moving)}
             sides = sorted({run_.side for run_ in members})
             arc = {"related": related, "sense": sense, "when": when_text(sides, every)}
-            energy = {}
             for way, edge in (("rise", 1), ("fall", 0)):
                 chosen = [run_ for run_ in members if dict(run_.switching)[output] == edge]
                 if not chosen:
@@ -218,12 +218,18 @@ def model(job, corner, limits, results, leaks, area):
                 delays, transitions = timing.slowest(tables)
                 arc[f"cell_{way}"] = delays.round(9).tolist()
                 arc[f"{way}_transition"] = transitions.round(9).tolist()
-                energy[f"{way}_power"] = [[max(results[run_][row * count + column].energy / len(run_.switching)
-                                               for run_ in chosen) * 1e12
-                                           for column in range(count)] for row in range(len(slews))]
             outputs[output]["arcs"].append(arc)
-            if related in [pin for pin, _ in cell.rail_pairs]:
-                outputs[output]["power"].append({"related": related, "when": arc["when"], **energy})
+            if related not in [pin for pin, _ in cell.rail_pairs]:
+                continue
+
+            # one power group per side state, so that an entry's rise and fall come from one cycle
+            for side in sides:
+                energy = {}
+                for way, edge in (("rise", 1), ("fall", 0)):
+                    run_, = [run_ for run_ in members if run_.side == side and dict(run_.switching)[output] == edge]
+                    energy[f"{way}_power"] = [[shares[run_][row * count + column] / len(run_.switching) * 1e12
+                                               for column in range(count)] for row in range(len(slews))]
+                outputs[output]["power"].append({"related": related, "when": when_text([side], every), **energy})
     leakage = [{"when": power.when(state, cell.inputs), "value": watts * 1e12} for state, watts in leaks]
     return {"cell": cell.name, "corner": corner.name, "sources": job.sources, "area": area,
             "slews": slews, "shape": list(shape), "pins": pins, "outputs": outputs, "leakage": leakage}

@@ -84,3 +84,45 @@ def pin_energy(cell, results, vdd, pins, slews):
                             f"{slews[0]} ns, so its internal energy would be {energy[worst] * 1e15:.3g} fJ")
         found[pin] = [float(value) for value in energy]
     return found
+
+
+def output_energy(cell, results, vdd, capacitances, pin_energies, slews):
+    """{run: [J per grid point]}: each edge's share of the outputs' energy over one full cycle.
+
+    Over a cycle of a rail pair in one side state, the outputs hold what VDD, the held inputs and
+    the pair's drivers deliver, less the loads' C V2 and less what the pair's own pin entries hold:
+    the rise and fall capacitance's V2 / 2 and the pin's internal energy. Each pin's misfit goes
+    on the edge on which it rises, where its driver delivers. An edge that comes out negative
+    (VDD taking back gate charge) is written as zero and its deficit comes off the other edge.
+    """
+    count = len(next(iter(results.values())))
+    loads = count // len(slews)
+    found = {}
+    for run, points in results.items():
+        if run.edge != 1 or not run.switching:
+            continue
+        back = [other for other in results if (other.pin, other.side, other.edge) == (run.pin, run.side, 0)]
+        if len(back) != 1:
+            raise CharError(f"{cell.name}: {run.name} has {len(back)} runs back, not one")
+        back = back[0]
+        rises, falls = [], []
+        for index in range(count):
+            share = {run: points[index].energy, back: results[back][index].energy}
+            for pin, level in run.moving:
+                rising = run if level else back
+                rise_capacitance, fall_capacitance = capacitances[pin]
+                internal = pin_energies[pin][index // loads] if pin in pin_energies else 0.0
+                share[rising] += (vdd * results[rising][index].charge[pin]
+                                  - (rise_capacitance + fall_capacitance) * vdd ** 2 / 2 - internal)
+            rise, fall = share[run], share[back]
+            if rise + fall < 0:
+                raise CharError(f"{cell.name} {run.name}: point {index}: the cycle's internal energy is "
+                                f"negative ({(rise + fall) * 1e15:.4g} fJ)")
+            if rise < 0:
+                rise, fall = 0.0, rise + fall
+            elif fall < 0:
+                rise, fall = rise + fall, 0.0
+            rises.append(rise)
+            falls.append(fall)
+        found[run], found[back] = rises, falls
+    return found

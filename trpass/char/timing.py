@@ -175,7 +175,7 @@ def deck(cell, run, corner, points, ports):
         for output in cell.outputs:
             names.append(f"v_{node(output)}")
             lines.append(f"meas tran {names[-1]} find v({node(output)}) at={stop:.6g}")
-        for source in ["vdd", "vss", *(node(pin) for pin, _ in run.moving)]:
+        for source in ["vdd", *(node(pin) for pin in cell.inputs)]:
             names += [f"q_{source}", f"i_{source}"]
             lines.append(f"meas tran q_{source} integ i(v{source}) from=0 to={stop:.6g}")
             lines.append(f"meas tran i_{source} find i(v{source}) at={stop:.6g}")
@@ -189,8 +189,8 @@ def deck(cell, run, corner, points, ports):
 class Measured:
     delay: dict                    # output: s, from the pair's 50 % to the output's 50 %
     slew: dict                     # output: s, 20 % to 80 %
-    charge: dict                   # pin of the pair: C delivered into the cell, less the standing current
-    energy: float                  # J, the mean of what VDD gives and VSS takes, beyond leakage, less each switching load's CV2 / 2
+    charge: dict                   # input pin: C delivered into the cell, less the standing current
+    energy: float                  # J from VDD and the inputs held high, beyond leakage, less CV2 of each rising load
 
 
 def measured(cell, run, corner, points, values, where, probe=False):
@@ -215,17 +215,11 @@ def measured(cell, run, corner, points, values, where, probe=False):
             if abs(value(f"v_{node(output)}") - level) > SETTLED * vdd:
                 raise CharError(f"{where}: point {number}: {output} is at {value(f'v_{node(output)}'):.3g} V "
                                 f"at the end, not settled at {level:g} V")
-        charge = {pin: -(value(f"q_{node(pin)}") - value(f"i_{node(pin)}") * stop) for pin, _ in run.moving}
-        # Counted at both rails, a rising and a falling output each carry half their load's CV2
-        # and the internal energy, so the figure does not hang on which edge charges the load.
+        charge = {pin: -(value(f"q_{node(pin)}") - value(f"i_{node(pin)}") * stop) for pin in cell.inputs}
+        moving = dict(run.moving)
+        held = sum(vdd * level * charge[pin] for pin, level in run.before if pin not in moving)
         drawn = -vdd * (value("q_vdd") - value("i_vdd") * stop)
-        returned = vdd * (value("q_vss") - value("i_vss") * stop)
-        energy = (drawn + returned) / 2 - sum(loads[output] * 1e-12 * vdd ** 2 / 2 for output, _ in run.switching)
-        # a run in which no output switches makes no table entry, and VDD may take back gate charge there
-        if energy < 0 and run.switching:
-            raise CharError(f"{where}: point {number}: the internal energy is negative "
-                            f"({energy * 1e15:.4g} fJ); VDD gave {drawn * 1e15:.4g} fJ and VSS took "
-                            f"{returned * 1e15:.4g} fJ")
+        energy = drawn + held - sum(loads[output] * 1e-12 * vdd ** 2 for output, level in run.switching if level)
         found.append(Measured(delay, slew, charge, energy))
     return found
 

@@ -9,7 +9,7 @@
 
 ## Runs
 
-One ngspice process runs one rail pair, one side state and one edge of the pair's true pin, over the whole 7 by 7 grid in a `.control` loop. It measures every output and both pins of the pair from that run. A two-input cell therefore needs eight runs at each corner, whether it is single-rail or dual-rail. Each process runs with `set num_threads=1` in its own folder under build/char/CELL/CORNER/, beside copies of the netlist and the kit's .spiceinit. A thread pool starts one process per core that the command may use (the CPU affinity, so a run under `taskset` keeps to its cores).
+One ngspice process runs one rail pair, one side state and one edge of the pair's true pin, over the whole 7 by 7 grid in a `.control` loop. It measures every output, VDD and the source of every input from that run. A two-input cell therefore needs eight runs at each corner, whether it is single-rail or dual-rail. Each process runs with `set num_threads=1` in its own folder under build/char/CELL/CORNER/, beside copies of the netlist and the kit's .spiceinit. A thread pool starts one process per core that the command may use (the CPU affinity, so a run under `taskset` keeps to its cores).
 
 - The inputs are straight ramps from rail to rail, lasting the 20 % to 80 % slew over 0.6. Both rails of a pair take the same ramp in opposite directions, and the other inputs are held at their side state.
 - Both outputs of a pair carry the same load at each grid point.
@@ -27,12 +27,30 @@ One ngspice process runs one rail pair, one side state and one edge of the pair'
 | max_capacitance | the load at which the slowest output slew of the pair, at the slowest input slew at the slow corner, reaches the kit's max_transition of 2.507 ns, found by secant steps to within 0.5 %, or 300 fF where the output is faster there |
 | load index | the kit's (1 fF to 300 fF), or the kit's spacing scaled to end at max_capacitance; an index past max_capacitance or a slew index past 2.507 ns is refused |
 | pin capacitance | charge over swing at the first slew and the first load, rise and fall apart, the largest over the legal side states; the fall capacitance of a pass-fed pin is that charge over 1.30 (section Pass-fed pins below) |
-| internal energy of an output | the mean of what VDD delivers and VSS takes back, less the standing current at the end and half the load's CV2 for every switching output, shared evenly between the outputs that switch; a negative entry is an error |
+| internal energy of an output | the rest of a full cycle's supply energy after the loads and the switching pins' own entries, each edge keeping what it drew itself (below); a negative entry is an error |
 | internal energy of a pass-fed pin | on a rise, V times the charge beyond that at the first slew (what the driver's supply delivers beyond the pin capacitance); nothing on a fall, because the driver's supply gives nothing then and the charge that the cell's restorer pushes back is in the output's energy |
 | leakage | the power from every source, supplies and input drivers, at the DC operating point of each legal input state; the cell's figure is the mean |
 | fanout_load | on a pass-fed pin, 7 / N rounded down to three decimals, with N the fan-out limit in the cell's description, so that N such pins and the `sg13g2_inv_1` that makes the complement rail (the kit's default fanout_load of 1) fit under the kit's `default_max_fanout` of 8 and N + 1 pins do not; the rule holds up to N = 6, and a larger N is refused |
 
-Counting the energy at both rails gives a rising and a falling output the same share of their load's energy. Taken from VDD alone, a falling output of xor2_cmos_1 at typ (A rising with B high, 96.6 ps, 1 fF) gave a negative entry, because VDD took 0.22 fJ back. The rise and the fall together are the same either way, and signoff's energy check compares that sum. The split between the edges is not: charge that an input drives through the cell into VSS adds to one edge and comes off the other (miss:energy_per_edge on signoff/pending, with its cases in tests/test_char_review.py). A run in which no output switches makes no table entry, so its energy is not checked for sign.
+A power analysis adds up one full cycle of a rail pair (the true pin rises and falls again, the other inputs held) from the output entries, the switching pins' internal energy, the loads' C V2 and the pins' switching energy, with the rise capacitance on the pin's rise and the fall capacitance on its fall. The output entries hold the rest of what the supplies deliver over that cycle, so the sum re-simulates. Over a cycle they hold:
+
+- what VDD delivers, by its own charge, less the standing current at the end of each run,
+- plus V times the charge of every input held high (on a B edge of xor2_cpl_1 the held A source charges the inner node through its pass device),
+- plus V times the charge that each switching pin takes on its rise, which its driver's supply delivers, less what that pin's own entries hold,
+- less C V2 of every output's load.
+
+VDD's charge is counted alone because in xor2_cpl_1 it does not all come back through VSS. The restorer lifts the high inner node from VDD, and on the next edge that node discharges into the driver of the low input. Over a B cycle with A high at typ (96.6 ps, 1 fF) VDD gives 25.6 fJ, the held A source 8.1 fJ, and the outputs hold 30.8 fJ after the loads' 2.9 fJ.
+
+The pins' part (their drivers' energy less their entries) is their misfit. On an A cycle of xor2_cpl_1 at typ it is -3.4 fJ with B low and -4.7 fJ with B high, because the fall capacitance of A and A_N counts charge that the restorer drew from VDD, which the output entries then leave out (15.9 fJ with B low, against 19.3 fJ from VDD beyond the loads). In xor2_cmos_1 it is -2.3 fJ on an A cycle with B low, whose A takes less charge than the pin capacitance, the largest over the side states. The figures are from the cycle decks of tests/cycle_energy.py on the extracted cells and the committed libraries at sha256 beginning dbdf45af (typ) and 84727e69 (slow).
+
+Each edge keeps what VDD and the held inputs gave in it, less C V2 of the loads that it charges. Each pin's misfit goes on the edge on which that pin rises, where its driver delivers. An edge that comes out negative, where VDD takes back gate charge, is written as 0 and its deficit comes off the other edge, and a cycle whose total is negative is an error. No entry of the two xor2 cells needed this. Each run's share is divided evenly between the outputs that switch in it. Every side state has an `internal_power` group of its own, with its `when`, so that an entry's rise and fall come from one cycle even where an arc's `when` covers several states.
+
+Two cases fall outside this bookkeeping, each with its test and its row on signoff/pending:
+
+- A cycle in which no output switches has no output entry to take the pins' misfit. Over an A cycle of a NAND gate with B low the Liberty's sum is 38.5 % high, because A's capacitance is its larger charge with B high (miss:energy_quiet_cycle). Neither xor2 cell has such a cycle.
+- At the fastest slew and the heaviest load the time step of a run, a hundredth of its window, leaves xor2_cmos_1's output entries at slow 0.6 fJ to 0.7 fJ (6 % to 7 %) above a cycle deck with a step of a tenth of the ramp (miss:energy_heavy_load_step). A finer step would move the delay and slew tables too.
+
+OpenSTA 3.1.0 counts a net's switching energy from the larger of its pins' summed rise and fall capacitances, not from each edge's own, so it counts A and A_N of xor2_cpl_1 at their fall capacitance on both edges. By that rule the Liberty's sum over an A cycle with B low at typ (96.6 ps, 1 fF) reads 9.1 % above the supplies. OpenSTA's own `report_power`, run in the design review on xor2_cpl_1 driven by `sg13g2_buf_1` with 1 fF on each output, read A cycles 7.7 % to 12.0 % high at typ and slow, because it also weights the `when` groups by the function rather than by the side state (miss:energy_sta_larger_capacitance). No Liberty can meet both rules while a pin's rise and fall capacitance differ, and we keep to each edge's own.
 
 ## Checks
 
@@ -42,9 +60,11 @@ The tests (tests/test_char.py) characterise small cells in tests/cases/char/ and
 - 50 fF on the inner node of a buffer adds C V2 to the rise and fall energy together, within 10 %, and the energy at 300 fF lies within 10 % of the load's energy of that at 1 fF.
 - An inverter with a weak pMOS has its cell_rise and cell_fall within 2 % of a separate ngspice deck at one grid point, with the rise at least three times the fall.
 - A 2 Mohm resistor across the supplies gives V2/R within 1 %, and the inverter's leakage in each state agrees with an operating point within 1 %.
-- The energy of one full transition of A on xor2_cpl_1 (its schematic, at typ) is compared with the sum of its Liberty entries: the output energies, the pins' energies, the pins' switching energy from their capacitances and the loads' switching energy.
+- One full cycle of A with B low and of B with A high on xor2_cpl_1 (its schematic, at typ) is compared with the sum of its Liberty entries: the output energies, the pins' energies, the pins' switching energy from their capacitances and the loads' switching energy, within 5 %.
 
-signoff's arcs check simulates the tables again. In `signoff run signoff/trpass.toml --only arcs` at commit fba7b10, over the 160 delay and slew entries that it drew from the two xor2 cells, the largest difference was 0.21 % (3 ps, xor2_cpl_1 A_N to X_N at slow, 300 fF), and the capacitance, energy and leakage items passed.
+tests/test_output_energy.py runs the same cycle on the extracted cells against the committed libraries, for both cells at typ and slow, both rail pairs and both side states, at five grid points (slew and load index 1 and 1, 2 and 1, 4 and 4, 7 and 7, 1 and 7). The Liberty's sum for the cycle must lie within 5 % of the supplies, and so must the output entries alone of what the supplies deliver beyond the loads and the pins' entries, which the loads hide in the sum at heavy loads. On the same libraries the sum's largest difference was -0.99 % on xor2_cmos_1 (slow, B with A high, 96.6 ps, 1 fF) and -0.06 % on xor2_cpl_1 (typ, A with B high, 18.6 ps, 1 fF). The output entries alone came within 1.9 % on xor2_cmos_1 and 2.5 % on xor2_cpl_1, but for the four cycles of xor2_cmos_1 at slow at the fastest slew and the heaviest load (section Figures).
+
+signoff's arcs check simulates the tables again. In `signoff run signoff/trpass.toml --only arcs` at commit fba7b10, over the 160 delay and slew entries that it drew from the two xor2 cells, the largest difference was 0.21 % (3 ps, xor2_cpl_1 A_N to X_N at slow, 300 fF), and the capacitance, energy and leakage items passed. In the full run of signoff on the libraries above (`signoff run signoff/trpass.toml -v`, SIGNOFF OPEN with only the routed block open) the 192 arcs items passed again. Its energy items print one output's rise plus fall and judge the cell's outputs together. For B with A low on xor2_cpl_1 at typ (18.6 ps, 1 fF) the two outputs hold 27.5 fJ and signoff's figure for the supplies is 20.9 fJ, which appears to leave out the held A_N source, so the item passes at a ratio of 1.31 against its factor of 1.35.
 
 ## Pass-fed pins
 
@@ -70,7 +90,7 @@ The falling pin behaves like 1.6 fF, far below the factor of 1.35 that the desig
 
 Both the context table and the cell-driver fan-out comparison come closer, so `trpass char` writes the fall capacitance of every pass-fed pin as its charge over swing over 1.30, and the rise capacitance as the charge over swing. The B arcs do not move, because B's driver sees no pass-fed pin. The low value has a cost that STA does not see. After A falls in the chain arrangement, the complement inv_1 gets a faster input slew in STA, which makes STA's A_N rise faster still where it was already fast: at 4 pins at slow STA puts A_N at 329 ps against 379 ps before and 396 to 421 ps in ngspice. The inv_1 fan-out search covers that net, and N follows it.
 
-The change also mends the energy of a full transition. STA counts the fall capacitance again as the net's switching energy, although the restorer's share of that charge is already in the output's internal energy. For one full transition of xor2_cpl_1's A at typ (schematic, slew 0.329 ns) the sum of the Liberty entries now lies 9.8 % above the second simulation at 1 fF on each output, against 18 % before, and 2.5 % above at 39 fF. The bound of that test is 10 %, so the light-load case passes, close to its edge.
+A power analysis counts the lowered fall capacitance as switching energy of the A and A_N nets, and that charge came from the restorer, so it is VDD's. The output entries of the A arcs leave that share out (section Figures), and the Liberty's sum over an A cycle re-simulates within 0.1 %.
 
 The figures come from `build/venv/bin/python benches/pin_load/run.py --jobs 3 --fresh` on commit 8b3ac3f with the bench not yet committed, on the libraries at sha256 beginning 5a44fc83 (typ) and 6d841511 (slow) (2.6 min on 3 workers), from the context bench on the library with the lowered fall capacitance (sha256 beginning 2656f672 at typ and 40726bfe at slow, which `trpass char` then wrote byte for byte), and from `benches/write_margin/run.py fanout --fanout-driver cell --fanout-counts 1,2,3,4,5,6,8` against both libraries.
 
@@ -95,11 +115,11 @@ The derate holds for the nets the bench builds, and not beyond them. Three cases
 
 ## Run time
 
-The core-minutes are the CPU time of the ngspice processes, which `trpass char` prints for each cell and corner. The slow corner includes the probes that find max_capacitance. The run was `taskset -c 0,1 trpass char xor2_cmos_1 xor2_cpl_1 --corner typ --corner slow --fresh` at commit fba7b10, on two cores.
+The core-minutes are the CPU time of the ngspice processes, which `trpass char` prints for each cell and corner. The slow corner includes the probes that find max_capacitance. The run was `taskset -c 0,1 trpass char xor2_cmos_1 xor2_cpl_1 --corner typ --corner slow --fresh` on commit cfe6503 with the output energy of section Figures applied and not yet committed, on two cores. It wrote the committed libraries.
 
 | cell | runs per corner | typ | slow |
 |---|---|---|---|
-| xor2_cmos_1 | 8 | 0.70 core-minutes | 0.87 core-minutes |
-| xor2_cpl_1 | 8 | 0.71 core-minutes | 0.66 core-minutes |
+| xor2_cmos_1 | 8 | 0.43 core-minutes | 0.58 core-minutes |
+| xor2_cpl_1 | 8 | 0.46 core-minutes | 0.45 core-minutes |
 
-The whole command took 92 s on the two cores, 2.9 core-minutes, against the design's budget of 30 core-minutes for ten cells at two corners (1.5 core-minutes for each cell and corner). The same command just before took 82 s, and on commit 02af0f3, whose decks differ only in the last digits of one max_capacitance, 65 s and 2.1 core-minutes, so the machine varies by about a third from run to run. A full adder with three rail pairs needs 24 runs at each corner.
+The whole command took 60 s on the two cores, 1.9 core-minutes, against the design's budget of 30 core-minutes for ten cells at two corners (1.5 core-minutes for each cell and corner). Earlier runs of the same command took 65 s to 92 s and 2.1 to 2.9 core-minutes, so the machine varies by about a third from run to run. A full adder with three rail pairs needs 24 runs at each corner.

@@ -1,13 +1,13 @@
 # Timing in context
 
-Run: `build/venv/bin/python benches/context/run.py --cell xor2_cmos_1 --cell xor2_cpl_1 --corner typ --corner slow --lib-dir build/lib --netlist-dir build/extracted --report reports/context.md --fresh` at commit 897d26c, 0.4 min on 8 workers.
+Run: `build/venv/bin/python benches/context/run.py --cell xor2_cmos_1 --cell xor2_cpl_1 --corner typ --corner slow --lib-dir build/lib --netlist-dir build/extracted --report reports/context.md` at commit cfe6503+changes, 0.0 min on 8 workers.
 
 | file | sha256 |
 |---|---|
 | /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | 7677a891 |
-| build/lib/trpass_typ_1p20V_25C.lib | 6194f822 |
+| build/lib/trpass_typ_1p20V_25C.lib | dbdf45af |
 | /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | 1ac6a030 |
-| build/lib/trpass_slow_1p08V_125C.lib | 4d9f894d |
+| build/lib/trpass_slow_1p08V_125C.lib | 84727e69 |
 | build/extracted/xor2_cmos_1.spice | 236acc4d |
 | build/extracted/xor2_cpl_1.spice | e94f4ed7 |
 

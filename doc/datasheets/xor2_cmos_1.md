@@ -31,10 +31,10 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 
 | output | edge | corner | delay (ps) | pin | output slew (ps) | pin | internal energy (fJ) | pin |
 |---|---|---|---|---|---|---|---|---|
-| X | rise | typ | 183.2 | A | 166.7 | A | 7.63 | A |
-| X | rise | slow | 273.7 | A | 257.3 | B | 6.14 | A |
-| X | fall | typ | 156.2 | A | 115.3 | B | 8.92 | A |
-| X | fall | slow | 235.4 | A | 188.4 | B | 7.12 | A |
+| X | rise | typ | 183.2 | A | 166.7 | A | 12.10 | A |
+| X | rise | slow | 273.7 | A | 257.3 | B | 9.63 | A |
+| X | fall | typ | 156.2 | A | 115.3 | B | 12.15 | A |
+| X | fall | slow | 235.4 | A | 188.4 | B | 9.65 | A |
 
 ## Timing in context
 

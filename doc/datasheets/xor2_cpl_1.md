@@ -37,14 +37,14 @@ Each figure is the worst over the arcs of its output and edge, read at the secon
 
 | output | edge | corner | delay (ps) | pin | output slew (ps) | pin | internal energy (fJ) | pin |
 |---|---|---|---|---|---|---|---|---|
-| X | rise | typ | 150.2 | A A_N | 103.7 | B B_N | 3.85 | B |
-| X | rise | slow | 211.5 | A A_N | 160.7 | B B_N | 3.02 | B |
-| X | fall | typ | 227.0 | B B_N | 102.7 | A A_N | 4.09 | B |
-| X | fall | slow | 350.5 | B B_N | 168.9 | A A_N | 3.20 | B |
-| X_N | rise | typ | 150.1 | A A_N | 103.6 | B B_N | 4.09 | B |
-| X_N | rise | slow | 211.4 | A A_N | 160.6 | B B_N | 3.20 | B |
-| X_N | fall | typ | 227.8 | B B_N | 102.8 | A A_N | 3.85 | B |
-| X_N | fall | slow | 352.0 | B B_N | 169.1 | A A_N | 3.02 | B |
+| X | rise | typ | 150.2 | A A_N | 103.7 | B B_N | 8.07 | B |
+| X | rise | slow | 211.5 | A A_N | 160.7 | B B_N | 6.31 | B |
+| X | fall | typ | 227.0 | B B_N | 102.7 | A A_N | 7.95 | B |
+| X | fall | slow | 350.5 | B B_N | 168.9 | A A_N | 6.18 | B |
+| X_N | rise | typ | 150.1 | A A_N | 103.6 | B B_N | 7.95 | B |
+| X_N | rise | slow | 211.4 | A A_N | 160.6 | B B_N | 6.18 | B |
+| X_N | fall | typ | 227.8 | B B_N | 102.8 | A A_N | 8.07 | B |
+| X_N | fall | slow | 352.0 | B B_N | 169.1 | A A_N | 6.31 | B |
 
 ## Timing in context
 
