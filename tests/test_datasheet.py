@@ -119,6 +119,13 @@ def test_figures_equal_the_liberty_values(project):
         ["cell mean", "0.115", "1.150"],
     ]
     assert "every rail pair (A and A_N, B and B_N) is complementary" in text
+    pins = text.split("## Pins\n", 1)[1].split("\n## ", 1)[0]
+    assert pins.rstrip().splitlines()[-1] == ("The fall capacitance of A and A_N is their charge over swing over 1.30 "
+                                              '("Characterisation", section Pass-fed pins).')
+
+
+def test_a_cell_without_pass_fed_pins_says_nothing_on_them(project):
+    assert "charge over swing" not in sheet(project, "xor2_case_1")
 
 
 def replace_once(path, old, new):

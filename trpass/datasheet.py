@@ -3,7 +3,8 @@ from pathlib import Path
 
 from trpass import derate as derates
 from trpass import lef, verilog as liberty
-from trpass.netlist import NetlistError, read_cdl
+from trpass.char.capacitance import PASS_FED_FALL
+from trpass.netlist import Network, NetlistError, read_cdl
 
 CORNERS = ("typ", "slow")
 EDGES = ("rise", "fall")
@@ -144,6 +145,20 @@ def lef_size(path, name):
         return lef.macro_size(path, name)
     except lef.LefError as error:
         raise DatasheetError(str(error)) from None
+
+
+def pass_fed_note(cell):
+    """The sentence on a pass-fed pin's fall capacitance, or None for a cell with no such pin."""
+    try:
+        pins = Network.from_cell(cell).pass_fed_pins
+    except NetlistError as error:
+        raise DatasheetError(f"{cell.name}: cannot read the pass network ({error})") from None
+    if not pins:
+        return None
+    names = pins[0] if len(pins) == 1 else f"{', '.join(pins[:-1])} and {pins[-1]}"
+    owner = "its" if len(pins) == 1 else "their"
+    return (f"The fall capacitance of {names} is {owner} charge over swing over {1 / PASS_FED_FALL:.2f} "
+            '("Characterisation", section Pass-fed pins).')
 
 
 def transistors(path):
@@ -319,6 +334,9 @@ def page(cell, libraries, files, labels, site_width):
         header += [f"rise capacitance {corner} (fF)", f"fall capacitance {corner} (fF)"]
     text += table_lines([*header, "fanout_load", "max_capacitance (fF)"], pin_rows)
     text += [""]
+    note = pass_fed_note(cell)
+    if note:
+        text += [note, ""]
 
     text += ["## Size", ""]
     text += table_lines(["transistors", "width (um)", "height (um)", "area (um2)", f"sites of {site_width:g} um"],

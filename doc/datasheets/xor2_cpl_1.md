@@ -23,6 +23,8 @@ The function holds only while every rail pair (A and A_N, B and B_N) is compleme
 | X | output |  |  |  |  |  | 300.0 |
 | X_N | output |  |  |  |  |  | 300.0 |
 
+The fall capacitance of A and A_N is their charge over swing over 1.30 ("Characterisation", section Pass-fed pins).
+
 ## Size
 
 | transistors | width (um) | height (um) | area (um2) | sites of 0.48 um |
