@@ -26,12 +26,17 @@ def side_text(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side)
 
 
+def pair_pins(cell, pin):
+    """The true pin and its complement, where it has one."""
+    complement = dict(cell.rail_pairs)[pin]
+    return [pin] + ([complement] if complement else [])
+
+
 def cycle(cell, netlist, corner_name, pin, side, slew, load, folder):
     """The true pin rises and falls again, its complement the other way, the Liberty's ramps and loads."""
     corner = find_corner(corner_name)
     vdd = corner.vdd
-    pair = dict(cell.rail_pairs)
-    switching = [pin] + ([pair[pin]] if pair[pin] else [])
+    switching = pair_pins(cell, pin)
     start = cell.pin_levels({**dict(side), pin: 0})
     ramp = slew / (timing.UPPER - timing.LOWER) * 1e-9
     fall = FIRST + ramp + HALF
@@ -94,8 +99,7 @@ def output_load(library_cell, cell, column):
 
 
 def stated(library_cell, cell, vdd, pin, side, row, column):
-    pair = dict(cell.rail_pairs)
-    switching = [pin] + ([pair[pin]] if pair[pin] else [])
+    switching = pair_pins(cell, pin)
     low, high = (cell.pin_levels({**dict(side), pin: level}) for level in (0, 1))
     outputs, switching_outputs = 0.0, 0
     for output in cell.outputs:

@@ -8,7 +8,7 @@ import pytest
 from click.testing import CliRunner
 
 from char_project import CASES, project, read_cell, text
-from cycle_energy import cycle, stated
+from cycle_energy import cycle, output_load, stated
 from trpass import cells
 from trpass.char import flow, timing
 from trpass.char.runner import CharError, Setup, corner, parse, run
@@ -144,9 +144,10 @@ def test_a_quiet_cycle_of_a_nand_gate_resimulates(nand, tmp_path):
     root, path = nand
     cell = cells.load("nand_case_1", root)
     side, row, column = (("B", 0),), 1, 0
+    library = read_cell(path, cell.name)
     supplies = cycle(cell, root / "build" / "extracted" / "nand_case_1.spice", "typ", "A", side,
-                     timing.SLEWS[row], timing.LOADS[column], tmp_path)
-    entries = stated(read_cell(path, cell.name), cell, VDD, "A", side, row, column)
+                     timing.SLEWS[row], output_load(library, cell, column), tmp_path)
+    entries = stated(library, cell, VDD, "A", side, row, column)
     assert entries.total == pytest.approx(supplies.vdd + supplies.held + supplies.drivers, rel=0.05, abs=0)
 
 

@@ -20,20 +20,32 @@ def netlist(name):
     return path
 
 
+@pytest.fixture(scope="module")
+def measure(tmp_path_factory):
+    """Supplies and Liberty sum of one cycle, each deck run once for the whole file."""
+    root, found = tmp_path_factory.mktemp("cycles"), {}
+
+    def one(name, corner_name, pin, side, row, column):
+        key = (name, corner_name, pin, side, row, column)
+        if key not in found:
+            cell = cells.load(name)
+            library = read_cell(LIBRARIES[corner_name], name)
+            supplies = cycle(cell, netlist(name), corner_name, pin, side, timing.SLEWS[row],
+                             output_load(library, cell, column),
+                             folder_name(root, cell, corner_name, pin, side, row, column))
+            found[key] = supplies, stated(library, cell, corner(corner_name).vdd, pin, side, row, column)
+        return found[key]
+    return one
+
+
 # OUTPUT ENERGY AGAINST WHAT THE SUPPLIES DELIVER
 
 # The truth is what VDD, the held inputs and the switching pair's drivers deliver over the cycle,
 # less the loads' energy and less what the switching pins' own entries hold, because a power
 # analysis adds those up apart from the outputs. VDD counts with its own charge.
 @pytest.mark.parametrize("pin, side", [("B", (("A", 1),)), ("A", (("B", 0),))], ids=["B_cycle_A_high", "A_cycle_B_low"])
-def test_cpl_output_energy_counts_vdd_and_the_held_inputs(tmp_path, pin, side):
-    cell = cells.load("xor2_cpl_1")
-    vdd = corner("typ").vdd
-    row, column = 1, 0
-    library = read_cell(LIBRARIES["typ"], cell.name)
-    supplies = cycle(cell, netlist(cell.name), "typ", pin, side, timing.SLEWS[row], output_load(library, cell, column),
-                     folder_name(tmp_path, cell, "typ", pin, side, row, column))
-    entries = stated(library, cell, vdd, pin, side, row, column)
+def test_cpl_output_energy_counts_vdd_and_the_held_inputs(measure, pin, side):
+    supplies, entries = measure("xor2_cpl_1", "typ", pin, side, 1, 0)
     truth = supplies.vdd + supplies.held + supplies.drivers - entries.loads - entries.pins
     assert entries.outputs == pytest.approx(truth, rel=LIMIT, abs=0)
 
@@ -54,24 +66,6 @@ HEAVY_LOAD_STEP = ("the characteriser's step at the heaviest load and the fastes
                    "entries of xor2_cmos_1 at slow 6 % to 7 % high")
 OUTPUT_CASES = [pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=HEAVY_LOAD_STEP))
                 if case[0] == "xor2_cmos_1" and case[1] == "slow" and case[4:] == (0, 6) else case for case in CASES]
-
-
-@pytest.fixture(scope="module")
-def measure(tmp_path_factory):
-    """Supplies and Liberty sum of one cycle, each deck run once for both tests."""
-    root, found = tmp_path_factory.mktemp("cycles"), {}
-
-    def one(name, corner_name, pin, side, row, column):
-        key = (name, corner_name, pin, side, row, column)
-        if key not in found:
-            cell = cells.load(name)
-            library = read_cell(LIBRARIES[corner_name], name)
-            supplies = cycle(cell, netlist(name), corner_name, pin, side, timing.SLEWS[row],
-                             output_load(library, cell, column),
-                             folder_name(root, cell, corner_name, pin, side, row, column))
-            found[key] = supplies, stated(library, cell, corner(corner_name).vdd, pin, side, row, column)
-        return found[key]
-    return one
 
 
 @pytest.mark.parametrize("name, corner_name, pin, side, row, column", CASES, ids=IDS)
@@ -100,14 +94,10 @@ STA_LARGER_CAPACITANCE = ("OpenSTA counts A and A_N at their fall capacitance on
 
 
 @pytest.mark.xfail(strict=True, reason=STA_LARGER_CAPACITANCE)
-def test_an_opensta_sum_of_an_a_cycle_resimulates(tmp_path):
-    cell = cells.load("xor2_cpl_1")
+def test_an_opensta_sum_of_an_a_cycle_resimulates(measure):
+    supplies, entries = measure("xor2_cpl_1", "typ", "A", (("B", 0),), 1, 0)
     vdd = corner("typ").vdd
-    pin, side, row, column = "A", (("B", 0),), 1, 0
-    library = read_cell(LIBRARIES["typ"], cell.name)
-    supplies = cycle(cell, netlist(cell.name), "typ", pin, side, timing.SLEWS[row], output_load(library, cell, column),
-                     folder_name(tmp_path, cell, "typ", pin, side, row, column))
-    entries = stated(library, cell, vdd, pin, side, row, column)
+    library = read_cell(LIBRARIES["typ"], "xor2_cpl_1")
     larger = 0.0
     for name in ("A", "A_N"):
         group = library.get_group("pin", name)
